@@ -1,0 +1,55 @@
+# pleat-drive: class-AB gate-drive buffer on IHP SG13G2 (sg13_hv MOS)
+# Run from the project's root. Tools: ngspice 45, xschem, signoff (see README.md).
+
+CELLS   := bias_mirror fvf_core cm_inverter wake_precharge pd_clamp
+CONFIG  := signoff/pleat_drive.toml
+CORNER  ?= typ
+TEMP    ?=
+NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+# --at temp=... only when TEMP is given; otherwise the corner's own temperature
+AT := $(if $(strip $(TEMP)),--at temp=$(TEMP),)
+
+.PHONY: all netlist typ wake signoff test pytest clean core-drc core-lvs core-pex model datasheet
+
+all: netlist
+
+# xschem leaf cells -> build/netlist/CELL.spice (.subckt in the symbol's port order)
+netlist: $(NETLIST)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "make: xschem wrote no netlist for $*" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*" >&2; exit 1; }
+
+# the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step (slew and overshoot)
+typ: netlist
+	signoff sim $(CONFIG) step --corner typ
+
+# enable edge from power-down, gate parked at VDD: time to settle within 20 mV, vg = 1.2 and 2.4 V
+wake: netlist
+	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
+
+# the whole sign-off; only SIGNOFF PASS is signed off
+signoff: netlist
+	signoff run $(CONFIG)
+
+# the project's own tests of its measurement and log code
+pytest:
+	python3 -m pytest -q tests
+
+# the README's test command: netlists, own tests, then the sign-off
+test: netlist pytest
+	signoff run $(CONFIG)
+
+# Not built yet (later issues); each stands in signoff/pending
+core-drc core-lvs core-pex:
+	@echo "make $@: the drawn fvf_core (layout/fvf_core.tcl) is not built yet; see signoff/pending" >&2; exit 1
+model:
+	@echo "make model: the Python model (model/) is not built yet; see signoff/pending" >&2; exit 1
+datasheet:
+	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

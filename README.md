@@ -1,0 +1,101 @@
+# pleat-drive
+
+pleat-drive is a class-AB gate-drive buffer, a hard macro for a power-management chip on IHP SG13G2
+(sg13_hv MOS only, one 3.0 to 3.6 V rail, -40 to 125 C). It drives the 15 pF gate of an on-chip 3.3 V
+PMOS pass device between 1.2 and 2.4 V at 25 V/us or better in both directions, and wakes from
+power-down in 1.5 us or less, so that the regulator it serves can be duty-cycled between load bursts.
+It is the class-AB flipped voltage follower of Padilla-Cantoya et al. (the PMOS-follower form of their
+Fig. 2b, folded for swing), ported from a split 2 V, 0.5 um design to one rail; the specification is
+`../shared/specification.md` as given to the project, and the plan is the project's architecture.
+
+**Status: first cut, on the schematic.** Every binding row is met at every corner on the schematic with
+the kit's estimated wire loads; the drawn core, the model and the datasheet are not built yet, so the
+sign-off ends SIGNOFF OPEN (see `signoff/pending`). Only SIGNOFF PASS is signed off.
+
+## Block diagram
+
+```
+            EN  IBIAS                                                  VDD
+             |    |                                                     |
+      +------v----v------+ VBN VCN VBP   +------------------------------+-----------+
+      |   bias_mirror    |-------------->|                fvf_core                  |
+      | IBIAS switch (R8)|-- ENB --+     | MP2 follower: gate VIN, source FB -> X   |
+      | start-up (R6)    |         |     | X sink (+ rising-edge boost, R1), X clamp|
+      +------------------+         |     | MNF fold X -> ZDRV;  IF source -> Y      |
+      +------------------+   Y     |     | MP1 (gate Y) sources, MN1 (gate ZDRV)    |
+      |   cm_inverter    |<--------|---->| sinks; Cc from CB into X (cascode comp.) |
+      | floating class-AB|  ZDRV   |     +---+-------------+--------------+---------+
+      | pair Y<->ZDRV,   |<--------|-------->+ Y      CB   |         GATE |  FB
+      | clamps (R2, R3)  |         |     +----------------+              |   |
+      +------------------+         +---->| wake_precharge |              |   |
+                                   |     | CB<->GATE, park|              |   |
+                                   |     +----------------+              |   |
+                                   |     +----------------+              |   |
+                                   +---->|   pd_clamp     |--------------+---+--> pass gate
+                                         | GATE -> VDD    |   (FB tied to GATE at the pass gate)
+                                         +----------------+
+```
+
+## Results
+
+The table below is written by `python3 tools/results_table.py` from the spec tables
+(`build/signoff/pleat_drive/spec/table.md` and `values.csv`) of the run
+`signoff run signoff/pleat_drive.toml` (all four corners: typ, slow, slow_hot, fast; schematic with
+estimated wire loads; shift_error over 50 mismatch samples at typ). Rerun both to refresh it.
+
+<!-- results:begin -->
+| Row | Limit | Value at typ | Worst (where) | Status |
+|---|---|---|---|---|
+| supply_current: Enabled supply current, whole macro with its bias reference, pass device excluded | <= 80 uA | 55.74 (vg=1.2), 56.19 (vg=2.4) | 56.19 uA (typ vg=2.4) | met on the schematic |
+| slew: Slew 20 to 80 %, slower edge of the 1.2 to 2.4 V gate step | >= 25 V/us | 64.18 | 40.55 V/us (slow_hot) | met on the schematic |
+| wake: Enable from power-down to within 20 mV of final, gate parked at the supply | <= 1.5 us | 0.186 (vg=1.2), 0.1873 (vg=2.4) | 0.1905 us (slow vg=2.4) | met on the schematic |
+| pd_current: Power-down current, bench bias current off, pass device excluded | <= 200 nA | - | 4.138 nA (fast) | met on the schematic |
+| phase_margin: Phase margin of the follower loop, gate at 1.2 V and at 2.4 V | >= 45 deg | 64.65 (vg=1.2), 67.42 (vg=2.4) | 61.44 deg (fast vg=1.2) | met on the schematic |
+| rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 2.712 (vg=1.2), 2.648 (vg=2.4) | 31.5 Ohm (fast vg=1.2) | met on the schematic |
+| model_wake: Python model against the transistors: wake-up time error | <= 15 % | - | not measured | not measured |
+| noise: Gate noise 10 kHz to 10 MHz, .noise estimate | <= 300 uVrms (stretch) | 277.7 | 277.7 uVrms (typ) | met on the schematic (stretch) |
+| thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -51.98 | -51.98 dB (typ) | met on the schematic (stretch) |
+| shift_error: Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) | none (report) (stretch) | -35.45 (3sigma of 50 samples), 26.53 (3sigma of 50 samples) | -35.45 mV (typ, 3sigma of 50 samples) | measured on the schematic (stretch) |
+| live: Start-up from the dead bias state: GATE within 20 mV of vg (R6) | >= 1 | 1 (vg=1.2), 1 (vg=2.4) | 1 (typ vg=1.2) | met on the schematic |
+| headroom: Worst VDS - VDSsat of the key devices (R4) | >= 50 mV | 69.1 (vg=1.2), 68.98 (vg=2.4) | 51.52 mV (fast vg=2.4) | met on the schematic |
+| gate_load: Largest gate capacitance of the load fixture at 1.2, 1.8, 2.4 V (R5); the design budgets 16.5 pF | <= 16.5 pF | 15.26 | 16.41 pF (slow) | met |
+| pd_ibias: Power-down current with the chip's bias current still on (R8) | <= 200 nA | 0.01164 | 4.303 nA (fast) | met on the schematic |
+| park: Power-down entry: GATE within 50 mV of VDD after EN falls (R9; the clamp's budget) | <= 1 us | 0.103 (vg=1.2), 0.08404 (vg=2.4) | 0.1636 us (slow_hot vg=1.2) | met on the schematic |
+| entry_kick: Power-down entry: Y above VDD (R9: Cc must not kick Y beyond the rail) | <= 100 mV | 0.7757 (vg=1.2), 0.4077 (vg=2.4) | 0.8574 mV (fast vg=1.2) | met on the schematic |
+| wake_duty: Wake after a 5 us power-down that follows operation at the other gate level (issue case 2) | <= 1.5 us | 0.186 (vg=1.2), 0.1873 (vg=2.4) | 0.1905 us (slow vg=2.4) | met on the schematic |
+<!-- results:end -->
+
+## Set-up and use
+
+From the project's root, on a machine with the tools below and the IHP SG13G2 kit under `$PDK_ROOT`:
+
+```
+make typ      # the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step, its slew and overshoot
+make test     # the README's test command: xschem netlists, pytest, then the whole sign-off
+```
+
+Also: `make wake CORNER=slow TEMP=-40` (an enable edge from power-down, gate parked at VDD: the time to
+settle within 20 mV, at vg = 1.2 and 2.4 V; TEMP defaults to the corner's own), `make signoff`, and
+`signoff sim signoff/pleat_drive.toml BENCH --corner typ` for any one bench. `make core-drc core-lvs
+core-pex`, `make model` and `make datasheet` are not built yet and say so.
+
+Tools:
+- ngspice 45 (with the kit's OSDI models), xschem (netlists the leaf cells), Magic (for the drawn core,
+  not used yet), GNU make, Python 3.11 with pytest;
+- `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed
+  off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
+
+`.ci/run` installs what it uses and runs `make test`.
+
+## Where things live
+
+| what | where |
+|---|---|
+| leaf cells (xschem schematics and symbols) | `xschem/bias_mirror`, `fvf_core`, `cm_inverter`, `wake_precharge`, `pd_clamp` (`.sch`, `.sym`); `xschem/xschemrc` |
+| top level (hand-written SPICE), nominal level shift | `netlist/pleat_drive.spice` |
+| benches (plain ngspice decks), load fixture, servo | `bench/*.sp`, `bench/load.spice`, `bench/servo.spice`; cell checks in `bench/cells/` |
+| sign-off configuration, locked limits, open items | `signoff/pleat_drive.toml`, `signoff/pleat_drive.limits.toml`, `signoff/pending` |
+| planted faults (deliberate test bugs) | `tests/faults/*.patch` |
+| tests of the project's own scripts | `tests/` (cases in `tests/cases/`) |
+| design review table, design failures | `docs/review.md`, `docs/failures.md` |
+| everything generated | `build/` (never committed) |
