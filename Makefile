@@ -10,7 +10,7 @@ NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 # --at temp=... only when TEMP is given; otherwise the corner's own temperature
 AT := $(if $(strip $(TEMP)),--at temp=$(TEMP),)
 
-.PHONY: all netlist typ wake signoff test pytest clean core-drc core-lvs core-pex model datasheet
+.PHONY: all netlist typ wake signoff test pytest cell-checks clean core-drc core-lvs core-pex model datasheet
 
 all: netlist
 
@@ -34,6 +34,14 @@ wake: netlist
 # the whole sign-off; only SIGNOFF PASS is signed off
 signoff: netlist
 	signoff run $(CONFIG)
+
+# the leaf cells' own check decks (bench/cells/*_check.sp) at typ; they print their figures
+cell-checks: netlist
+	@mkdir -p build/cells
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/
+	ln -sfn ../../build build/cells/build
+	ln -sfn ../../bench build/cells/bench
+	for d in bench/cells/*_check.sp; do echo "== $$d"; (cd build/cells && PDK=ihp-sg13g2 ngspice -b $$d) | grep -E '^[a-z_0-9]+ += ' || exit 1; done
 
 # the project's own tests of its measurement and log code
 pytest:

@@ -37,16 +37,16 @@ T {MNC 2u/1u: NMOS half of the pair,
 gate on VBNC. Either device lets
 its node run to a rail for a large current.} 50 -658 0 0 0.2 0.2 {}
 T {MZC 2u/0.5u: PMOS source follower on VBN,
-own well on ZDRV: ZDRV at most ~VBN + |VTP|
-(~1.6 V, MN1 ~1 mA), so ZDRV unwinds fast
-after an edge (R3).} -720 -85 0 0 0.2 0.2 {}
+body on VDD (its body effect sets the knee):
+ZDRV at most ~2.2 V (typ, falling edge), MN1
+~1 mA, so ZDRV unwinds fast after an edge (R3).} -720 -85 0 0 0.2 0.2 {}
 T {MZD 1u/0.5u: power-down, ZDRV to VSS
 (MN1 off, no floating node).} -300 -85 0 0 0.2 0.2 {}
 T {MIB 5u/2u on VBP: the NMOS replica's 2.5 uA,
 sets VBNC with MN1R, MNCR.} 420 -681 0 0 0.2 0.2 {}
 T {MNCR 1u/1u: MNC copy in the NMOS
 replica, diode on VBNC at 2.5 uA.} 420 -647 0 0 0.2 0.2 {}
-T {MN1R 1.6u/1u = MN1/7.5, diode of the NMOS
+T {MN1R 0.53u/0.5u = MN1/7.5, diode of the NMOS
 translinear replica at 2.5 uA: with MNCR
 sets MN1's rest current ~15 uA.} 300 -85 0 0 0.2 0.2 {}
 T {MBN 0.5u/0.5u: power-down switch,
@@ -99,7 +99,8 @@ N -230 -420 -20 -420 {lab=Y}
 N -430 -310 -430 -280 {lab=ZDRV}
 N -20 -310 -20 -280 {lab=ZDRV}
 N -430 -280 -20 -280 {lab=ZDRV}
-N -430 -280 -430 -200 {lab=ZDRV}
+N -430 -280 -430 -230 {lab=ZDRV}
+C {lab_pin.sym} -430 -200 0 1 {name=lmzcb sig_type=std_logic lab=VDD}
 N -20 -280 -20 -230 {lab=ZDRV}
 N -430 -170 -430 -100 {lab=VSS}
 N -20 -200 -20 -100 {lab=VSS}
@@ -243,8 +244,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -200 0 0 {name=MN1R
-l=1u
-w=1.6u
+l=0.5u
+w=0.53u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -211,8 +211,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -120 0 0 {name=MN1
-l=1u
-w=12u
+l=0.5u
+w=4u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -244,10 +244,11 @@ T {MP1: sourcing device, 20u/0.5u (10 fingers): ~28 uA
 at rest with VSG ~0.8 V (Y ~VDD - 0.8, headroom for
 the IF cascode, R4); >1 mA at VSG 1.9 V with 0.6 V
 source-drain (R10).} 1130 -380 0 0 0.2 0.2 {}
-T {MN1: sinking device, 12u/1u ng=2: ~15 uA at rest
-(set by cm_inverter's translinear replica), ~1 mA
-with ZDRV at its clamp (~1.6 V); L=1u for output
-resistance.} 1070 -70 0 0 0.2 0.2 {}
+T {MN1: sinking device, 4u/0.5u ng=2 (W/L 8): ~15 uA at
+rest (cm_inverter's translinear replica) at a VGS that keeps
+the fold MNF saturated at the fast corner (R4); ~1 mA with
+ZDRV at its clamp (~2.2 V); short L keeps ZDRV's capacitance,
+and so the loop's second pole, low (phase margin).} 1070 -70 0 0 0.2 0.2 {}
 T {PX, PY, PZ (20 fF), PCB (10 fF), PG (50 fF): estimated
 wire loads until the core is drawn (kit cparasitic,
 follows the cap corner).} 760 150 0 0 0.2 0.2 {}

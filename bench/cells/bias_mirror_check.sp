@@ -1,7 +1,6 @@
 * bias_mirror check: enabled current, unit currents, cascode margins, start from power-down,
 * settling at 0.3 us after EN rises, power-down current with the IBIAS mirror still on.
-* Run from the project root (after netlisting xschem/bias_mirror.sch into build/netlist):
-*   PDK=ihp-sg13g2 ngspice -b bench/cells/bias_mirror_check.sp
+* Run with `make cell-checks` (typ; edit the corner lines below for another corner).
 * Corner: the four lines below. typ: mos_tt, cap_typ, 27, 3.3 | slow: mos_ss, cap_wcs, -40, 3.0
 *         slow_hot: mos_ss, cap_wcs, 125, 3.0 | fast: mos_ff, cap_bcs, 125, 3.6
 .lib cornerMOShv.lib mos_tt
@@ -15,7 +14,7 @@
 * EN: low 0 to 20 us (start from the parked state), high 20 to 30 us, low 30 to 90 us (power-down)
 VDD vdd 0 {vdd}
 VEN en 0 pwl(0 0 20u 0 20.002u {vdd} 30u {vdd} 30.002u 0)
-X1 vdd 0 ibias en enb vbn vcn vbp vcp bias_mirror
+X1 vdd 0 ibias en enb vbn vcn vbp bias_mirror
 
 * IBIAS: 5 uA ideal source into an NMOS diode 4u/2u, mirrored by an equal NMOS whose drain is the pin.
 * The mirror stays on in power-down (R8). Its own supply keeps the 5 uA out of VDD's reading.
@@ -29,7 +28,6 @@ VIB ibias ibm 0
 CLBN vbn 0 1.0p
 CLBP vbp 0 1.0p
 CLCN vcn 0 0.5p
-CLCP vcp 0 0.3p
 
 * unit consumers (own supplies): PMOS 10u/2u at VSD 1 V, NMOS 4u/2u at VDS 1 V
 VPU vpus 0 {vdd}
@@ -38,17 +36,13 @@ VPUD pud 0 {vdd-1}
 XNU nud vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 VNUD nud 0 1
 
-* cascode contract: unit under a unit cascode, cascode drains at mid-rail
+* cascode contract: unit under a unit cascode, cascode drain at mid-rail
 XNCU xn vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 XNCC ncd vcn xn 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 VNCD ncd 0 {vdd/2}
-VPC vpcs 0 {vdd}
-XPCU xp vbp vpcs vpcs sg13_hv_pmos w=10u l=2u ng=1 m=1
-XPCC pcd vcp xp vpcs sg13_hv_pmos w=10u l=1u ng=1 m=1
-VPCD pcd 0 {vdd/2}
 
-.save v(en) v(enb) v(vbp) v(vbn) v(vcn) v(vcp) v(xn) v(xp) v(ibias) i(vdd) i(vib) i(vpud) i(vnud)
-.save @n.xncu.nsg13_hv_nmos[vdss] @n.xpcu.nsg13_hv_pmos[vdss]
+.save v(en) v(enb) v(vbp) v(vbn) v(vcn) v(xn) v(ibias) i(vdd) i(vib) i(vpud) i(vnud)
+.save @n.xncu.nsg13_hv_nmos[vdss]
 
 .control
 set num_threads=1
@@ -57,7 +51,6 @@ tran 2n 90u
 meas tran vbp_pd find v(vbp) at=19.9u
 meas tran vbn_pd find v(vbn) at=19.9u
 meas tran vcn_pd find v(vcn) at=19.9u
-meas tran vcp_pd find v(vcp) at=19.9u
 meas tran vdd_v find v(en) at=25u
 let vh = vdd_v/2
 * EN 50 % to ENB 50 % as EN rises
@@ -65,25 +58,20 @@ meas tran enb_tpd_s trig v(en) val=$&vh rise=1 targ v(enb) val=$&vh fall=1
 let start_vbp_mv = 1000*(vdd_v - vbp_pd)
 let start_vbn_mv = 1000*vbn_pd
 let start_vcn_mv = 1000*vcn_pd
-let start_vcp_mv = 1000*(vdd_v - vcp_pd)
 * enabled, settled (EN high since 20 us)
 meas tran idd avg i(vdd) from=28u to=30u
 meas tran iib avg i(vib) from=28u to=30u
 meas tran ipu avg i(vpud) from=28u to=30u
 meas tran inu avg i(vnud) from=28u to=30u
 meas tran vxn avg v(xn) from=28u to=30u
-meas tran vxp avg v(xp) from=28u to=30u
 meas tran vdssn avg @n.xncu.nsg13_hv_nmos[vdss] from=28u to=30u
-meas tran vdssp avg @n.xpcu.nsg13_hv_pmos[vdss] from=28u to=30u
 meas tran vbp_en avg v(vbp) from=28u to=30u
 meas tran vbn_en avg v(vbn) from=28u to=30u
 meas tran vcn_en avg v(vcn) from=28u to=30u
-meas tran vcp_en avg v(vcp) from=28u to=30u
 * 0.3 us after the EN edge (edge midpoint at 20.001 us)
 meas tran ipu_03 find i(vpud) at=20.301u
 meas tran inu_03 find i(vnud) at=20.301u
 meas tran vcn_03 find v(vcn) at=20.301u
-meas tran vcp_03 find v(vcp) at=20.301u
 * power-down, IBIAS mirror still on: average 50 to 60 us after EN falls, drift from 40 to 50 us
 meas tran ipd avg i(vdd) from=80u to=90u
 meas tran ipd_early avg i(vdd) from=70u to=80u
@@ -95,24 +83,21 @@ let idd_bias_ua = idd_en_ua - ibias_ua
 let i_pu_ua = 1e6*ipu
 let i_nu_ua = -1e6*inu
 let vcn_margin_mv = 1000*(vxn - vdssn)
-let vcp_margin_mv = 1000*(vdd_v - vxp - vdssp)
 let vbp_v = vbp_en
 let vbn_v = vbn_en
 let vcn_v = vcn_en
-let vcp_v = vcp_en
 let settle_vbp_pct = 100*(ipu_03/ipu - 1)
 let settle_vbn_pct = 100*(inu_03/inu - 1)
 let settle_err_pct = max(abs(settle_vbp_pct), abs(settle_vbn_pct))
 let settle_vcn_mv = 1000*(vcn_03 - vcn_en)
-let settle_vcp_mv = 1000*(vcp_03 - vcp_en)
 let t_enb_ns = 1e9*enb_tpd_s
 let ipd_na = -1e9*ipd
 let ipd_drift_na = -1e9*(ipd - ipd_early)
 let ibias_pd_na = 1e9*iib_pd
-print start_vbp_mv start_vbn_mv start_vcn_mv start_vcp_mv
+print start_vbp_mv start_vbn_mv start_vcn_mv
 print idd_en_ua ibias_ua idd_bias_ua i_pu_ua i_nu_ua
-print vbp_v vbn_v vcn_v vcp_v vcn_margin_mv vcp_margin_mv
-print settle_vbp_pct settle_vbn_pct settle_err_pct settle_vcn_mv settle_vcp_mv t_enb_ns
+print vbp_v vbn_v vcn_v vcn_margin_mv
+print settle_vbp_pct settle_vbn_pct settle_err_pct settle_vcn_mv t_enb_ns
 print ipd_na ipd_drift_na ibias_pd_na
 .endc
 .end

@@ -1,6 +1,5 @@
 * pd_clamp check: park time, off-leakage into GATE, power-down current, capacitance added on GATE.
-* Run from the project root (after netlisting xschem/pd_clamp.sch into build/netlist):
-*   PDK=ihp-sg13g2 ngspice -b bench/cells/pd_clamp_check.sp
+* Run with `make cell-checks` (typ; edit the corner lines below for another corner).
 * Corner: the three lines below. typ: mos_tt, 27, 3.3 | slow: mos_ss, -40, 3.0
 *         slow_hot: mos_ss, 125, 3.0 | fast: mos_ff, 125, 3.6
 .lib cornerMOShv.lib mos_tt
