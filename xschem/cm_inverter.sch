@@ -8,8 +8,8 @@ T {cm_inverter: class-AB drive of the sinking device MN1 (gate ZDRV) from the fo
 (architecture section 4; findings R2, R3). Ports: VDD VSS VBN VBP ENB Y ZDRV.
 The floating class-AB pair MPC/MNC carries the fold's IF from Y to ZDRV, so Y and ZDRV move together as one
 high-impedance node (R2: no second integrator in the loop); either device lets its node run to a rail for a large current.
-Two translinear replicas at 2.5 uA each bias the pair's gates: MP1/10 over an MPC copy sets VBPC (MP1 rests at ~28 uA),
-MN1/7.5 under an MNC copy sets VBNC (MN1 rests at ~15 uA). MYC and MZC limit the excursions of Y and ZDRV (R3).
+Two translinear replicas at 2.5 uA each bias the pair's gates: MP1/10 over an MPC copy sets VBPC (MP1 rests at ~33 uA, typ),
+MN1/7.5 under an MNC copy sets VBNC (MN1 rests at ~20 uA, typ). MYC and MZC limit the excursions of Y and ZDRV (R3).
 Power-down (ENB high): MZD, MBN pull ZDRV, VBNC to VSS, MBP pulls VBPC to VDD: no floating node.} -2000 -880 0 0 0.3 0.3 {}
 T {MIP 1u/0.5u: pull-up of the local inverter ENB -> ENL
 that drives the PMOS park switch MBP; minimum
@@ -21,7 +21,7 @@ VBPC to VDD while ENL is low
 (no floating node).} -1450 -85 0 0 0.2 0.2 {}
 T {MP1R 2u/0.5u = MP1/10, diode of the PMOS translinear
 replica at 2.5 uA: VSG(MP1) + VSG(MPC) =
-VSG(MP1R) + VSG(MPCR) sets MP1's rest current ~28 uA.} -1120 -692 0 0 0.2 0.2 {}
+VSG(MP1R) + VSG(MPCR) sets MP1's rest current ~33 uA (typ).} -1120 -692 0 0 0.2 0.2 {}
 T {MPCR 2u/1u: MPC copy in the PMOS replica,
 diode on VBPC at 2.5 uA.} -1120 -647 0 0 0.2 0.2 {}
 T {MIA 2u/2u on VBN: the PMOS replica's
@@ -48,7 +48,7 @@ T {MNCR 1u/1u: MNC copy in the NMOS
 replica, diode on VBNC at 2.5 uA.} 420 -647 0 0 0.2 0.2 {}
 T {MN1R 0.53u/0.5u = MN1/7.5, diode of the NMOS
 translinear replica at 2.5 uA: with MNCR
-sets MN1's rest current ~15 uA.} 300 -85 0 0 0.2 0.2 {}
+sets MN1's rest current ~20 uA (typ).} 300 -85 0 0 0.2 0.2 {}
 T {MBN 0.5u/0.5u: power-down switch,
 VBNC to VSS (no floating node).} 700 -85 0 0 0.2 0.2 {}
 N -2000 -600 -1680 -600 {lab=VDD}

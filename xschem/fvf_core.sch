@@ -240,11 +240,11 @@ N 1040 -200 1220 -200 {lab=GATE}
 N 1220 -200 1420 -200 {lab=GATE}
 C {lab_pin.sym} 1220 -140 0 0 {name=l17 sig_type=std_logic lab=VSS}
 N 1040 -90 1040 300 {lab=VSS}
-T {MP1: sourcing device, 20u/0.5u (10 fingers): ~28 uA
+T {MP1: sourcing device, 20u/0.5u (10 fingers): ~33 uA
 at rest with VSG ~0.8 V (Y ~VDD - 0.8, headroom for
-the IF cascode, R4); >1 mA at VSG 1.9 V with 0.6 V
+the IF source, R4); >1 mA at VSG 1.9 V with 0.6 V
 source-drain (R10).} 1130 -380 0 0 0.2 0.2 {}
-T {MN1: sinking device, 4u/0.5u ng=2 (W/L 8): ~15 uA at
+T {MN1: sinking device, 4u/0.5u ng=2 (W/L 8): ~20 uA at
 rest (cm_inverter's translinear replica) at a VGS that keeps
 the fold MNF saturated at the fast corner (R4); ~1 mA with
 ZDRV at its clamp (~2.2 V); short L keeps ZDRV's capacitance,

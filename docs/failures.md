@@ -1,0 +1,108 @@
+# Design failures
+
+Each failure met while designing, in the order met: what failed, the cause, the fix. Figures from
+throw-away decks are marked "trial deck" (flat copies of the circuit with ideal bias lines at typ, not
+kept); all others name the bench and corner (`signoff sim signoff/pleat_drive.toml BENCH --corner C`).
+
+## First cut (issue: the whole buffer on transistors)
+
+1. **Miller Cc from Y, class-A fold: the gate ran to the rails after each step.**
+   Trial deck, typ, Cc 4 pF from Y to GATE: on the rising step the gate overshot to 3.28 V and stayed
+   there 0.8 us; on the falling step it fell to 0 V. Cause: the charge of a Miller Cc (Cc x 1.2 V) must
+   pass through Y, where the fold offers only its class-A currents (12 and 24 uA), so Y recovers at
+   ~3 V/us after the edge. Fix: cascode (Ahuja) compensation, Cc from the gate side CB into the
+   low-impedance fold node X, where the follower's own class-AB current carries the charge on a falling
+   edge (finding R1, R3).
+
+2. **Current-comparison sink driver: falling slew 3 V/us.**
+   Trial deck, typ: ISNS (MP1/10) against a 5 uA reference into a diode that MN1 mirrors (M = 15). MN1's
+   peak current is M x Iref = 45 to 75 uA; raising M leaves the diode at tens of nA at rest and ZDRV's
+   pole below the crossover (finding R2). Fix: a floating class-AB pair (Monticelli) between Y and ZDRV
+   in cm_inverter, with translinear replicas setting the rest currents. The cell keeps its name; its ports
+   take Y instead of ISNS (docs/review.md, changes to the plan).
+
+3. **Dead-zone pull-up on ZDRV: limit cycle.**
+   Trial deck, typ: a comparison node N (MP1 copy against a 1.2 uA sink) driving a PMOS pull-up into the
+   ZDRV diode made the falling edge ring at ~40 MHz for 150 ns. Cause: a bang-bang path with its own delay
+   inside the loop. Fix: dropped with 2.
+
+4. **Input-coupled boost on the main X sink: a knife edge.**
+   Trial deck, typ, coupling 0.03 / 0.06 / 0.1 pF from VIN onto the X sink's gate: rising slew 8 / 34 /
+   48 V/us with overshoot 0 / 170 / 470 mV, and the kick disturbed the shared VBN line. Cause: the whole
+   23 uA sink was kicked from Vov 0.2 V to ~1 V (square law), and it decayed through VBN. Fix: a separate
+   boost device MNB resting at VSS through RB (off at rest, bounded by its size), kicked by CB0.
+
+5. **Complementary "gate too low" detector (NMOS follower replica) mirrored onto ZDRV: a second loop.**
+   Trial deck, typ: the detector's small-signal gain formed a loop around the output that was not broken
+   at FB: the FB loop's DC gain fell to 1 dB, the gate settled at the detector's offset (1.229 V for 1.2),
+   and with a dead zone added the falling edge oscillated at ~30 MHz. Fix: dropped; the rising edge uses
+   the boost of 4.
+
+6. **Falling-edge undershoot 424 to 571 mV.**
+   `step`, typ (first top-level netlist): after the gate passed its level it fell on to ~0.78 V. Cause:
+   with a large VSG the follower MP2 is in triode with X just below the gate, X follows the gate down
+   through Cc, and the fold MNF turns on only when X reaches ~0.45 V, i.e. with the gate near 0.8 V.
+   Fix: the X clamp MXC (a diode from X) takes the follower's excess, so X stays below ~1 V and the fold
+   takes over as soon as the gate nears its level: undershoot 18 to 21 mV (`step`, typ).
+
+7. **X clamp drew 322 uA in power-down.**
+   Trial wake deck, typ: the parked gate feeds MP2, and MP2 fed the new clamp. Fix: the clamp's foot MXS
+   has its gate on VCN, which is at VSS in power-down: 4.3 nA (`pd`, fast).
+
+8. **ZDRV clamp with its body at VDD did nothing (first version).**
+   `step`, typ: ZDRV still reached 2.2 V against the ~1.6 V intended; the body effect (source ~2 V, well at
+   VDD) raised the PMOS threshold. First fix: own well on ZDRV. Later (item 12) the higher knee was chosen
+   on purpose, with the body back on VDD, once the X clamp had removed the undershoot.
+
+9. **Headroom at the fast corner (finding R4): the IF cascode had none.**
+   `headroom`, fast: IF cascode MPFC -11 mV, fold MNF 16 to 22 mV below the 50 mV row. Cause: at ff,
+   125 C MP1 rests at VSG ~0.6 V, so Y sits 0.6 V under VDD. Fix: IF source uncascoded (the loop keeps
+   ~55 dB at DC; rout <= 31 Ohm at every corner), MNF narrowed to 3u so X sits lower: worst 51.5 mV.
+   The PMOS cascode line VCP then had no consumer and was removed from bias_mirror.
+
+10. **Rising slew 23.4 V/us at slow.**
+    `step`, slow, boost device 8u/0.5u: the 1 V kick gives less overdrive at -40 C (higher VTH). Fix:
+    boost device 12u/0.5u (ng=2): 58 V/us at slow, overshoot <= 38 mV at every corner (`step`).
+
+11. **Operating point fell back to a transient one at slow.**
+    `pm`, slow: the bench's log check (bench/check_log.py) failed the run. Cause: the servo's integrator
+    node with a DC gain of 1e6. Fix: a .nodeset on the servo node in every deck that uses it.
+
+12. **Low gain margin and sensitivity to wiring on Y and ZDRV.**
+    `pm`, typ: phase margin 64.6 deg but gain margin 6.0 dB; with 50 fF more on each of Y and ZDRV (trial
+    copy of the pm deck) the margin fell to 45.6 deg. Cause: the second pole of the cascode compensation
+    is set by the capacitance of the Y/ZDRV node pair, of which MN1's 12u/1u gate was the largest part.
+    Tried and rejected: IF 20 uA with Cc 1.5 pF (gain margin 12.8 dB, but rising slew 14.5 V/us at
+    slow_hot and MNF headroom -61 mV at fast). Fix: MN1 4u/0.5u (ng=2), W/L 8 (its rest VGS also restores
+    MNF's headroom at fast, >= 69 mV), with the ZDRV clamp's knee raised (body on VDD) to keep ~1 mA of
+    sink: phase margin 68.4 to 82.9 deg, gain margin 6.7 to 7.9 dB over the corners and both gate levels
+    (`signoff run signoff/pleat_drive.toml`, pm). The gain margin is still the weakest loop figure, and
+    the drawn core must keep Y and ZDRV short (next issue). The sink's short channel also raised the rest
+    current: supply 56.2 -> 62.2 uA at typ, vg 2.4 V (`supply`).
+
+## Helpers' cell work (first cut)
+
+13. **bias_mirror: kick capacitors too small, then unable to track corners.** The lines were kicked on
+    the EN edge so that they settle within 0.5 % at 0.3 us (finding R11). First kicks (0.5 / 0.35 / 0.25
+    pF) left VBN at 0.78 V against 0.90 V at slow (-0.31 % at 0.3 us); re-sized to land just past the final
+    level at slow (0.06 %). The kick scales with VDD while the swing scales with VSG, so typ, slow_hot and
+    fast overshoot and recover: 0.64 / 1.81 / 1.94 % at 0.3 us (cell check deck at each corner). Not fixed
+    in the cell; in the wake bench the gate is within 20 mV of its level from 0.19 us on at every corner.
+14. **bias_mirror: the first triode device of the VCN self-cascode left the unit out of saturation**
+    (VDS - VDSsat = -0.07 V with 1u/2u). Fix: 0.5u/5.5u, 152 to 192 mV over the corners.
+15. **bias_mirror: 9.8 uA besides IBIAS against <= 10 uA** (channel-length modulation of the copies). Fix:
+    the cascode branch at 1.5 uA (now 6.9 uA at typ after VCP's removal, `make cell-checks`).
+16. **pd_clamp: release delay 22.2 ns at slow_hot** against the 5 to 20 ns aimed at. Fix: the inverter's
+    PMOS at 0.3u/3u: 9.9 to 16.5 ns over the corners.
+
+## Bench faults met (not design failures; listed so that no figure from them is trusted)
+
+- ngspice does not substitute `{vg}` inside `.control`; `<` is not a comparison in `let` (use `lt`);
+  there is no `sum()` (the THD bench uses `mean()`); a `meas ... at=` on the first point of a dc sweep
+  fails (the rout bench indexes the sweep instead).
+- The supply bench first forced its second macro into the dead bias state with `.ic` on inner nodes,
+  EN high: at slow the operating point of the whole deck fell back to a transient one (caught by the log
+  check), and the first macro's current read 39.4 uA instead of 56.7 uA. Now the second macro starts from
+  the power-down state (the same zero-current bias state) and EN rises at 0.5 us.
+- The noise bench first took the square root of `onoise_total`, which ngspice already gives in V rms, and
+  printed 16.4 mV; checked on a 1 kOhm / 1 pF network (12.86 uV over 10 kHz to 10 MHz), then fixed.
