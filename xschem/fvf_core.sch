@@ -164,7 +164,7 @@ gm2/(2 pi Cc) ~9 MHz with 15 pF on GATE; 28.3u square cap_cmim.} 230 -250 0 0 0.
 C {sg13g2_pr/cap_cpara.sym} 600 30 0 0 {name=PX model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -30 0 0 {name=MNF
-l=1u
+l=0.5u
 w=3u
 ng=1
 m=1
@@ -182,10 +182,10 @@ C {lab_pin.sym} 700 -30 0 0 {name=l10 sig_type=std_logic lab=VCN}
 N 780 -30 860 -30 {lab=VSS}
 C {lab_pin.sym} 860 -30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {MNF: fold, common gate, X -> ZDRV at
-IF ~10.5 uA; 3u/1u, 2.8x the VCN contract's
-density, so X sits ~0.3 V (70 mV above the
-sink's VDSsat) and MNF keeps >= 50 mV of VDS
-margin under ZDRV at the fast corner (R4).} 760 30 0 0 0.2 0.2 {}
+IF ~10.5 uA; 3u/0.5u: short L for gm and little
+capacitance at X (gain margin ~10 dB). It stays
+saturated while ZDRV > VCN - VT, the tightest at
+the fast corner (>= 88 mV of margin, R4).} 760 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -480 0 0 {name=MPF
 l=2u
 w=20u

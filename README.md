@@ -5,8 +5,9 @@ pleat-drive is a class-AB gate-drive buffer, a hard macro for a power-management
 PMOS pass device between 1.2 and 2.4 V at 25 V/us or better in both directions, and wakes from
 power-down in 1.5 us or less, so that the regulator it serves can be duty-cycled between load bursts.
 It is the class-AB flipped voltage follower of Padilla-Cantoya et al. (the PMOS-follower form of their
-Fig. 2b, folded for swing), ported from a split 2 V, 0.5 um design to one rail; the specification is
-`../shared/specification.md` as given to the project, and the plan is the project's architecture.
+Fig. 2b, folded for swing), ported from a split 2 V, 0.5 um design to one rail. Its limits are those of the pleat-drive
+specification (binding rows, section 6; stretch rows, section 7); the design follows the pleat-drive
+architecture, with the changes listed in the design review table (Design review, changes to the plan).
 
 **Status: first cut, on the schematic.** Every binding row is met at every corner on the schematic with
 the kit's estimated wire loads; the drawn core, the model and the datasheet are not built yet, so the
@@ -46,23 +47,23 @@ estimated wire loads; shift_error over 50 mismatch samples at typ). Rerun both t
 <!-- results:begin -->
 | Row | Limit | Value at typ | Worst (where) | Status |
 |---|---|---|---|---|
-| supply_current: Enabled supply current, whole macro with its bias reference, pass device excluded | <= 80 uA | 59.72 (vg=1.2), 62.23 (vg=2.4) | 62.23 uA (typ vg=2.4) | met on the schematic |
-| slew: Slew 20 to 80 %, slower edge of the 1.2 to 2.4 V gate step | >= 25 V/us | 64.19 | 41.5 V/us (slow_hot) | met on the schematic |
-| wake: Enable from power-down to within 20 mV of final, gate parked at the supply | <= 1.5 us | 0.1849 (vg=1.2), 0.1871 (vg=2.4) | 0.1871 us (typ vg=2.4) | met on the schematic |
-| pd_current: Power-down current, bench bias current off, pass device excluded | <= 200 nA | - | 4.305 nA (fast) | met on the schematic |
-| phase_margin: Phase margin of the follower loop, gate at 1.2 V and at 2.4 V | >= 45 deg | 74.27 (vg=1.2), 79.32 (vg=2.4) | 68.42 deg (fast vg=1.2) | met on the schematic |
-| rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 2.692 (vg=1.2), 2.712 (vg=2.4) | 7.033 Ohm (fast vg=2.4) | met on the schematic |
+| supply_current: Enabled supply current, whole macro with its bias reference, pass device excluded | <= 80 uA | 59.85 (vg=1.2), 62.37 (vg=2.4) | 62.37 uA (typ vg=2.4) | met on the schematic |
+| slew: Slew 20 to 80 %, slower edge of the 1.2 to 2.4 V gate step | >= 25 V/us | 67.36 | 41.51 V/us (slow_hot) | met on the schematic |
+| wake: Enable from power-down to within 20 mV of final, gate parked at the supply | <= 1.5 us | 0.1773 (vg=1.2), 0.1774 (vg=2.4) | 0.1929 us (fast vg=1.2) | met on the schematic |
+| pd_current: Power-down current, bench bias current off, pass device excluded | <= 200 nA | - | 4.48 nA (fast) | met on the schematic |
+| phase_margin: Phase margin of the follower loop, gate at 1.2 V and at 2.4 V | >= 45 deg | 76.97 (vg=1.2), 82.03 (vg=2.4) | 72.05 deg (fast vg=1.2) | met on the schematic |
+| rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 2.983 (vg=1.2), 2.929 (vg=2.4) | 12.84 Ohm (fast vg=1.2) | met on the schematic |
 | model_wake: Python model against the transistors: wake-up time error | <= 15 % | - | not measured | not measured |
-| noise: Gate noise 10 kHz to 10 MHz, .noise estimate | <= 300 uVrms (stretch) | 269.7 | 269.7 uVrms (typ) | met on the schematic (stretch) |
-| thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -51.98 | -51.98 dB (typ) | met on the schematic (stretch) |
-| shift_error: Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) | none (report) (stretch) | -35.45 (3sigma of 50 samples), 26.53 (3sigma of 50 samples) | -35.45 mV (typ, 3sigma of 50 samples) | measured on the schematic (stretch) |
+| noise: Gate noise 10 kHz to 10 MHz, .noise estimate | <= 300 uVrms (stretch) | 264 | 264 uVrms (typ) | met on the schematic (stretch) |
+| thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -52 | -52 dB (typ) | met on the schematic (stretch) |
+| shift_error: Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) | none (report) (stretch) | -30.11 (3sigma of 50 samples), 31.9 (3sigma of 50 samples) | 31.9 mV (typ, 3sigma of 50 samples) | measured on the schematic (stretch) |
 | live: Start-up from the dead bias state: GATE within 20 mV of vg (R6) | >= 1 | 1 (vg=1.2), 1 (vg=2.4) | 1 (typ vg=1.2) | met on the schematic |
-| headroom: Worst VDS - VDSsat of the key devices (R4) | >= 50 mV | 69.44 (vg=1.2), 69.24 (vg=2.4) | 68.55 mV (slow vg=2.4) | met on the schematic |
+| headroom: Worst VDS - VDSsat of the key devices (R4) | >= 50 mV | 122.3 (vg=1.2), 122 (vg=2.4) | 88.41 mV (fast vg=2.4) | met on the schematic |
 | gate_load: Largest gate capacitance of the load fixture at 1.2, 1.8, 2.4 V (R5); the design budgets 16.5 pF | <= 16.5 pF | 15.26 | 16.41 pF (slow) | met |
-| pd_ibias: Power-down current with the chip's bias current still on (R8) | <= 200 nA | 0.01175 | 4.47 nA (fast) | met on the schematic |
-| park: Power-down entry: GATE within 50 mV of VDD after EN falls (R9; the clamp's budget) | <= 1 us | 0.1038 (vg=1.2), 0.08406 (vg=2.4) | 0.1634 us (slow_hot vg=1.2) | met on the schematic |
-| entry_kick: Power-down entry: Y above VDD (R9: Cc must not kick Y beyond the rail) | <= 100 mV | 0.7765 (vg=1.2), 0.4083 (vg=2.4) | 0.8588 mV (fast vg=1.2) | met on the schematic |
-| wake_duty: Wake after a 5 us power-down that follows operation at the other gate level (issue case 2) | <= 1.5 us | 0.1849 (vg=1.2), 0.1871 (vg=2.4) | 0.1871 us (typ vg=2.4) | met on the schematic |
+| pd_ibias: Power-down current with the chip's bias current still on (R8) | <= 200 nA | 0.01187 | 4.646 nA (fast) | met on the schematic |
+| park: Power-down entry: GATE within 50 mV of VDD after EN falls (R9; the clamp's budget) | <= 1 us | 0.1032 (vg=1.2), 0.08311 (vg=2.4) | 0.1646 us (slow_hot vg=1.2) | met on the schematic |
+| entry_kick: Power-down entry: Y above VDD (R9: Cc must not kick Y beyond the rail) | <= 100 mV | 0.7754 (vg=1.2), 0.4075 (vg=2.4) | 0.8583 mV (fast vg=1.2) | met on the schematic |
+| wake_duty: Wake after a 5 us power-down that follows operation at the other gate level (issue case 2) | <= 1.5 us | 0.1773 (vg=1.2), 0.1774 (vg=2.4) | 0.1929 us (fast vg=1.2) | met on the schematic |
 <!-- results:end -->
 
 ## Set-up and use

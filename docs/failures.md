@@ -19,7 +19,7 @@ kept); all others name the bench and corner (`signoff sim signoff/pleat_drive.to
    peak current is M x Iref = 45 to 75 uA; raising M leaves the diode at tens of nA at rest and ZDRV's
    pole below the crossover (finding R2). Fix: a floating class-AB pair (Monticelli) between Y and ZDRV
    in cm_inverter, with translinear replicas setting the rest currents. The cell keeps its name; its ports
-   take Y instead of ISNS (docs/review.md, changes to the plan).
+   take Y instead of ISNS (Design review, changes to the plan).
 
 3. **Dead-zone pull-up on ZDRV: limit cycle.**
    Trial deck, typ: a comparison node N (MP1 copy against a 1.2 uA sink) driving a PMOS pull-up into the
@@ -80,19 +80,30 @@ kept); all others name the bench and corner (`signoff sim signoff/pleat_drive.to
     the drawn core must keep Y and ZDRV short (next issue). The sink's short channel also raised the rest
     current: supply 56.2 -> 62.2 uA at typ, vg 2.4 V (`supply`).
 
+13. **Gain margin still ~6.7 dB; the node X's capacitance set it.**
+    Trial copies of the pm deck, typ: 200 fF more on X took the gain margin to 5.3 dB; the fold device
+    MNF at 6u/1u gave 8.2 dB, the X sink at L=1u 8.0 dB, MNF at 3u/0.5u 10.3 dB (its gm up, its
+    capacitance down). But the short MNF left it 40 mV of VDS margin at fast (`headroom`): it stays
+    saturated only while ZDRV > VCN - VT, and its VT is lower at L=0.5u. Fix: MNF 3u/0.5u and VCN ~50 mV
+    lower (bias_mirror's MNT 0.5u -> 0.6u; its unit cascode margin 119 to 145 mV, still in the contract's
+    window): gain margin 10.1 to 11.0 dB, phase margin 72 to 85 deg (`pm`, every corner), worst headroom
+    88 mV (fast). With 50 fF more on each of Y, ZDRV and X and 150 fF more on the gate (trial copy, typ):
+    phase margin 63 deg, gain margin 8.5 dB.
+
 ## Helpers' cell work (first cut)
 
-13. **bias_mirror: kick capacitors too small, then unable to track corners.** The lines were kicked on
+14. **bias_mirror: kick capacitors too small, then unable to track corners.** The lines were kicked on
     the EN edge so that they settle within 0.5 % at 0.3 us (finding R11). First kicks (0.5 / 0.35 / 0.25
     pF) left VBN at 0.78 V against 0.90 V at slow (-0.31 % at 0.3 us); re-sized to land just past the final
     level at slow (0.06 %). The kick scales with VDD while the swing scales with VSG, so typ, slow_hot and
     fast overshoot and recover: 0.64 / 1.81 / 1.94 % at 0.3 us (cell check deck at each corner). Not fixed
-    in the cell; in the wake bench the gate is within 20 mV of its level from 0.19 us on at every corner.
-14. **bias_mirror: the first triode device of the VCN self-cascode left the unit out of saturation**
-    (VDS - VDSsat = -0.07 V with 1u/2u). Fix: 0.5u/5.5u, 152 to 192 mV over the corners.
-15. **bias_mirror: 9.8 uA besides IBIAS against <= 10 uA** (channel-length modulation of the copies). Fix:
+    in the cell; in the wake bench the gate is within 20 mV of its level from 0.193 us on at every corner.
+15. **bias_mirror: the first triode device of the VCN self-cascode left the unit out of saturation**
+    (VDS - VDSsat = -0.07 V with 1u/2u). Fix: 0.5u/5.5u, 152 to 192 mV over the corners (later 0.6u/5.5u,
+    item 13).
+16. **bias_mirror: 9.8 uA besides IBIAS against <= 10 uA** (channel-length modulation of the copies). Fix:
     the cascode branch at 1.5 uA (now 6.9 uA at typ after VCP's removal, `make cell-checks`).
-16. **pd_clamp: release delay 22.2 ns at slow_hot** against the 5 to 20 ns aimed at. Fix: the inverter's
+17. **pd_clamp: release delay 22.2 ns at slow_hot** against the 5 to 20 ns aimed at. Fix: the inverter's
     PMOS at 0.3u/3u: 9.9 to 16.5 ns over the corners.
 
 ## Bench faults met (not design failures; listed so that no figure from them is trusted)
