@@ -85,7 +85,8 @@ kept); all others name the bench and corner (`signoff sim signoff/pleat_drive.to
     MNF at 6u/1u gave 8.2 dB, the X sink at L=1u 8.0 dB, MNF at 3u/0.5u 10.3 dB (its gm up, its
     capacitance down). But the short MNF left it 40 mV of VDS margin at fast (`headroom`): it stays
     saturated only while ZDRV > VCN - VT, and its VT is lower at L=0.5u. Fix: MNF 3u/0.5u and VCN ~50 mV
-    lower (bias_mirror's MNT 0.5u -> 0.6u; its unit cascode margin 119 to 145 mV, still in the contract's
+    lower (bias_mirror's MNT 0.5u -> 0.6u; a first try at 0.8u lowered VCN ~110 mV and left the X sink
+    39 mV at slow_hot, `headroom`; at 0.6u the unit cascode margin is 119 to 145 mV, still in the contract's
     window): gain margin 10.1 to 11.0 dB, phase margin 72 to 85 deg (`pm`, every corner), worst headroom
     88 mV (fast). With 50 fF more on each of Y, ZDRV and X and 150 fF more on the gate (trial copy, typ):
     phase margin 63 deg, gain margin 8.5 dB.
