@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step (slew and overshoot)
 typ: netlist
-	signoff sim $(CONFIG) step --corner typ
+	signoff sim $(CONFIG) step --corner typ --at servo=0
 
 # enable edge from power-down, gate parked at VDD: time to settle within 20 mV, vg = 1.2 and 2.4 V
 wake: netlist

@@ -1,8 +1,8 @@
 * pleat-drive: class-AB gate-drive buffer, top level (hand-written over the xschem leaf cells)
-* Nominal level shift V(GATE) - V(VIN) at typ, vg = 1.8 V, no mismatch: 1.0076 V from
+* Nominal level shift V(GATE) - V(VIN) at typ, vg = 1.8 V, no mismatch: 1.0054 V from
 * `signoff sim signoff/pleat_drive.toml shift --corner typ --samples 0` (shift_v). The step bench
 * offsets its input by it (the specification's make typ).
-.param pleat_vshift = 1.008
+.param pleat_vshift = 1.005
 .subckt pleat_drive VDD VSS EN IBIAS VIN GATE FB
 * Ports: VDD VSS one 3.0 to 3.6 V rail; EN high = enabled, low = power-down with GATE parked at VDD;
 * IBIAS the chip's 5 uA reference, drawn out of the pin (the pin path opens in power-down);

@@ -228,7 +228,7 @@ T {MNC: diode replica of the NMOS cascode 4u/1u at 5 uA:
 of a real unit-plus-cascode, so VCN = V(RN) + VGS(casc).} 910 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MNT
 l=5.5u
-w=0.6u
+w=0.9u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -242,11 +242,10 @@ N 820 -70 820 -40 {lab=VSS}
 C {lab_pin.sym} 820 -40 0 1 {name=l125 sig_type=std_logic lab=VSS}
 N 820 -100 860 -100 {lab=VSS}
 C {lab_pin.sym} 860 -100 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {MNT: triode device on VCN that sets V(RN) ~ VDSsat + 0.13 V
-(0.6u/5.5u: unit margin VDS - VDSsat 0.12 to 0.15 V over the
-four corners, in the 0.1 to 0.25 V window; wider than the first
-0.5u so that VCN is ~50 mV lower and the core's short fold
-device MNF stays saturated at the fast corner).} 910 -150 0 0 0.2 0.2 {}
+T {MNT: triode foot of the VCN replica
+0.9u/5.5u: VCN ~80 mV below the first cut's,
+so the wide fold device MNF keeps its
+VDS margin at the fast corner (R4)} 910 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MND1
 l=0.5u
 w=1u

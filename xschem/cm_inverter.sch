@@ -33,9 +33,9 @@ T {MPC 4u/1u: PMOS half of the
 floating class-AB pair Y -> ZDRV,
 gate on VBPC; carries the
 fold's IF with MNC (R2).} -720 -669 0 0 0.2 0.2 {}
-T {MNC 2u/1u: NMOS half of the pair,
-gate on VBNC. Either device lets
-its node run to a rail for a large current.} 50 -658 0 0 0.2 0.2 {}
+T {MNC: NMOS half of the pair
+4u/0.5u: its gm sets the ZDRV pole
+while MPC is off (sourcing load, F2)} 50 -658 0 0 0.2 0.2 {}
 T {MZC 2u/0.5u: PMOS source follower on VBN,
 body on VDD (its body effect sets the knee):
 ZDRV at most ~2.2 V (typ, falling edge), MN1
@@ -44,8 +44,8 @@ T {MZD 1u/0.5u: power-down, ZDRV to VSS
 (MN1 off, no floating node).} -300 -85 0 0 0.2 0.2 {}
 T {MIB 5u/2u on VBP: the NMOS replica's 2.5 uA,
 sets VBNC with MN1R, MNCR.} 420 -681 0 0 0.2 0.2 {}
-T {MNCR 1u/1u: MNC copy in the NMOS
-replica, diode on VBNC at 2.5 uA.} 420 -647 0 0 0.2 0.2 {}
+T {MNCR: MNC / 2, replica diode
+2u/0.5u on VBNC at 2.5 uA} 420 -647 0 0 0.2 0.2 {}
 T {MN1R 0.53u/0.5u = MN1/7.5, diode of the NMOS
 translinear replica at 2.5 uA: with MNCR
 sets MN1's rest current ~20 uA (typ).} 300 -85 0 0 0.2 0.2 {}
@@ -204,8 +204,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 1 {name=MNC
-l=1u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -236,8 +236,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -340 0 0 {name=MNCR
-l=1u
-w=1u
+l=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos

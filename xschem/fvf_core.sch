@@ -4,34 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {fvf_core: folded class-AB flipped voltage follower, the drawn block of pleat-drive
-(PMOS-follower form of Padilla-Cantoya Fig. 2b; architecture section 4).
-MP2 follows VIN up by its VSG onto FB, which the top ties to GATE at the pass gate (Kelvin).
-MP2's drain X is the low-impedance fold node: MNX sinks I2 + IF there, and common-gate MNF carries IF from ZDRV into X.
-MPF sources IF into Y; cm_inverter's floating class-AB pair carries it from Y to ZDRV,
-so Y drives the sourcing device MP1 and ZDRV the sinking device MN1 as one high-impedance node.
-Cc (Ahuja) returns GATE's side CB into X; MNB/CB0/RB boost the rising edge, MXC/MXS clamp X on the falling edge.
-Y and ZDRV are not joined in this cell: the IF path closes through cm_inverter.} -900 -800 0 0 0.3 0.3 {}
-C {iopin.sym} -900 -560 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -900 300 0 1 {name=p2 lab=VSS}
-C {ipin.sym} -900 -500 0 0 {name=p3 lab=VBN}
-C {ipin.sym} -900 -470 0 0 {name=p4 lab=VCN}
-C {ipin.sym} -900 -440 0 0 {name=p5 lab=VBP}
-T {bias lines (bias_mirror)} -880 -505 0 0 0.2 0.2 {}
-C {ipin.sym} -900 -280 0 0 {name=p6 lab=FB}
-C {ipin.sym} -900 -200 0 0 {name=p7 lab=VIN}
-C {opin.sym} 1420 -200 0 0 {name=p8 lab=GATE}
-C {opin.sym} 1420 -460 0 0 {name=p9 lab=Y}
-C {iopin.sym} 1420 -120 0 0 {name=p10 lab=ZDRV}
-C {iopin.sym} 1420 -60 0 0 {name=p11 lab=CB}
-N -900 -560 780 -560 {lab=VDD}
-N 780 -560 1040 -560 {lab=VDD}
-N -900 300 -560 300 {lab=VSS}
-N -560 300 -360 300 {lab=VSS}
-N -360 300 -20 300 {lab=VSS}
-N -20 300 280 300 {lab=VSS}
-N 280 300 1040 300 {lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -380 -200 0 0 {name=MP2
+T {fvf_core: folded class-AB flipped voltage follower core} -1000 -900 0 0 0.4 0.4 {}
+T {follower and error replica} -1000 -780 0 0 0.3 0.3 {}
+T {class-AB X sink} -400 -780 0 0 0.3 0.3 {}
+T {fold node X} 400 -780 0 0 0.3 0.3 {}
+T {output devices} 1200 -780 0 0 0.3 0.3 {}
+T {estimated wire loads} 1200 300 0 0 0.3 0.3 {}
+C {iopin.sym} -1000 -700 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1000 -660 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -1000 -620 0 0 {name=p3 lab=VIN}
+C {ipin.sym} -1000 -580 0 0 {name=p4 lab=FB}
+C {ipin.sym} -1000 -540 0 0 {name=p5 lab=VBN}
+C {ipin.sym} -1000 -500 0 0 {name=p6 lab=VCN}
+C {ipin.sym} -1000 -460 0 0 {name=p7 lab=VBP}
+C {opin.sym} -700 -700 0 0 {name=p8 lab=GATE}
+C {opin.sym} -700 -660 0 0 {name=p9 lab=Y}
+C {iopin.sym} -700 -620 0 0 {name=p10 lab=ZDRV}
+C {iopin.sym} -700 -580 0 0 {name=p11 lab=CB}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 -300 0 0 {name=MP2
 l=1u
 w=6u
 ng=1
@@ -39,85 +30,140 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -360 -200 -360 -230 {lab=}
-N -900 -280 -360 -280 {lab=FB}
-N -360 -280 -360 -230 {lab=FB}
-N -900 -200 -560 -200 {lab=VIN}
-N -560 -200 -400 -200 {lab=VIN}
-N -360 -170 -360 0 {lab=X}
-T {MP2: follower, source FB, own n-well on FB (no body effect,
-shift = VSG). 6u/1u at I2 ~12.5 uA: VSG ~1.0 V keeps VIN in
-0.2..1.4 V for gate 1.2..2.4 V; gm2 ~65 uS sets the loop's
-crossover gm2/Cc with Cc 1.2 pF.} -290 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -560 -60 0 0 {name=CB0
-model=cap_cmim
-w=8.2u
-l=8.2u
+C {lab_pin.sym} -880 -330 0 1 {name=l1 lab=FB}
+C {lab_pin.sym} -920 -300 0 0 {name=l2 lab=VIN}
+C {lab_pin.sym} -880 -270 0 1 {name=l3 lab=X}
+C {lab_pin.sym} -880 -300 0 1 {name=l4 lab=FB}
+T {MP2  follower, well on FB
+6u/1u at 12.5 uA: VSG ~1.0 V
+gm2/Cc sets the crossover} -990 -240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -650 -300 0 0 {name=MP2S
+l=1u
+w=1u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} -560 200 2 1 {name=RB
-w=0.5u
-l=180u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} -380 120 0 0 {name=MNB
-l=0.5u
-w=12u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N -360 120 -360 150 {lab=}
-N -560 -200 -560 -90 {lab=VIN}
-N -560 -30 -560 120 {lab=VBNX}
-N -560 120 -560 170 {lab=VBNX}
-N -560 120 -400 120 {lab=VBNX}
-C {lab_wire.sym} -470 120 0 0 {name=l1 sig_type=std_logic lab=VBNX}
-N -560 230 -560 300 {lab=VSS}
-N -360 0 -360 90 {lab=X}
-N -360 150 -360 300 {lab=VSS}
-T {Rising-edge boost (finding R1): MNB is off at rest,
-its gate held at VSS by RB. A VIN step up of 1.2 V
-kicks its gate ~1 V through CB0 (0.1 pF against
-~20 fF of gate), so it sinks up to ~100 uA from X
-for ~40 ns (RB x (CB0 + Cg)); that pulls ZDRV and Y
-down and absorbs Cc's current while GATE rises.} -880 -170 0 0 0.2 0.2 {}
-T {MNB: boost sink,
-12u/0.5u ng=2: ~100 uA
-from X for ~40 ns.} -290 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -40 120 0 0 {name=MNX
-l=2u
-w=18u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N -20 120 -20 150 {lab=}
-N -20 0 -20 90 {lab=X}
-N -20 150 -20 300 {lab=VSS}
-N -60 120 -100 120 {lab=VBN}
-C {lab_pin.sym} -100 120 0 0 {name=l2 sig_type=std_logic lab=VBN}
-T {MNX: X sink, 4.5 VBN
-units (4u/2u at 5 uA)
-= 23 uA = I2 + IF; L=2u
-for output resistance
-and mirror match.} -5 172 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 100 0 0 {name=MXC
-l=0.5u
-w=8u
+C {lab_pin.sym} -630 -330 0 1 {name=l5 lab=FB}
+C {lab_pin.sym} -670 -300 0 0 {name=l6 lab=VIN}
+C {lab_pin.sym} -630 -270 0 1 {name=l7 lab=D2}
+C {lab_pin.sym} -630 -300 0 1 {name=l8 lab=FB}
+T {MP2S  MP2 / 6
+senses the loop's
+error as MP2 does} -740 -240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} -650 -80 0 0 {name=MND
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=MXS
+C {lab_pin.sym} -630 -110 0 1 {name=l9 lab=D2}
+C {lab_pin.sym} -670 -80 0 0 {name=l10 lab=D2}
+C {lab_pin.sym} -630 -50 0 1 {name=l11 lab=DF}
+C {lab_pin.sym} -630 -80 0 1 {name=l12 lab=VSS}
+T {MND  replica's diode} -740 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} -650 120 0 0 {name=MNDF
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -630 90 0 1 {name=l13 lab=DF}
+C {lab_pin.sym} -670 120 0 0 {name=l14 lab=VCN}
+C {lab_pin.sym} -630 150 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} -630 120 0 1 {name=l16 lab=VSS}
+T {MNDF  power-down foot
+VCN at VSS opens it: the
+parked gate would feed MND} -740 180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=MPW
+l=2u
+w=6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -280 -330 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} -320 -300 0 0 {name=l18 lab=VBP}
+C {lab_pin.sym} -280 -270 0 1 {name=l19 lab=W}
+C {lab_pin.sym} -280 -300 0 1 {name=l20 lab=VDD}
+T {MPW  threshold, 3 uA
+0.6 VBP unit, against
+MNM's 2.5 x I2 / 6} -390 -240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -80 0 0 {name=MNM
+l=1u
+w=2.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -380 -110 0 1 {name=l21 lab=W}
+C {lab_pin.sym} -420 -80 0 0 {name=l22 lab=D2}
+C {lab_pin.sym} -380 -50 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} -380 -80 0 1 {name=l24 lab=VSS}
+T {MNM  2.5 x MND
+holds W low while MP2
+keeps 0.6 of its rest current} -490 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 -80 0 0 {name=MNW
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -130 -110 0 1 {name=l25 lab=W}
+C {lab_pin.sym} -170 -80 0 0 {name=l26 lab=W}
+C {lab_pin.sym} -130 -50 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} -130 -80 0 1 {name=l28 lab=VSS}
+T {MNW  boost diode
+small: W charges in ~5 ns} -240 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -80 0 0 {name=MNB
+l=0.5u
+w=4.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -110 0 1 {name=l29 lab=X}
+C {lab_pin.sym} 80 -80 0 0 {name=l30 lab=W}
+C {lab_pin.sym} 120 -50 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 120 -80 0 1 {name=l32 lab=VSS}
+T {MNB  class-AB X sink
+9 x MNW: up to ~30 uA
+off at rest} 10 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -80 0 0 {name=MNX
+l=2u
+w=22u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -110 0 1 {name=l33 lab=X}
+C {lab_pin.sym} 380 -80 0 0 {name=l34 lab=VBN}
+C {lab_pin.sym} 420 -50 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 420 -80 0 1 {name=l36 lab=VSS}
+T {MNX  X sink, I2 + IF
+5.5 VBN units, 28 uA
+L=2u for ro} 310 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 -80 0 0 {name=MXC
 l=0.5u
 w=16u
 ng=2
@@ -125,84 +171,76 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 280 0 280 40 {lab=X}
-N 280 40 280 70 {lab=X}
-N 240 100 240 40 {lab=X}
-N 240 40 280 40 {lab=X}
-N 280 100 340 100 {lab=VSS}
-C {lab_pin.sym} 340 100 0 1 {name=l3 sig_type=std_logic lab=VSS}
-N 280 130 280 170 {lab=XS}
-C {lab_wire.sym} 280 150 0 0 {name=l4 sig_type=std_logic lab=XS}
-N 280 200 280 230 {lab=}
-N 280 230 280 300 {lab=VSS}
-N 240 200 200 200 {lab=VCN}
-C {lab_pin.sym} 200 200 0 0 {name=l5 sig_type=std_logic lab=VCN}
-T {MXC: X clamp, takes the follower's excess current
-when GATE is far above its level (falling edge, wake),
-so X stays below ~1 V and the fold takes over as soon
-as GATE nears its level: no undershoot.
-8u/0.5u: ~1 nA at X's quiescent 0.37 V.} 420 70 0 0 0.2 0.2 {}
-T {MXS: clamp foot, 16u/0.5u ng=2, gate on VCN:
-open in power-down, where MP2 would feed the
-clamp from the parked gate.} 420 185 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -80 0 0 {name=CC
-model=cap_cmim
-w=28.3u
-l=28.3u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 380 -120 0 0 {name=PCB model=cparasitic C=10f spiceprefix=X}
-N 480 -50 480 0 {lab=X}
-N 480 -110 480 -150 {lab=CB}
-N 380 -150 480 -150 {lab=CB}
-C {lab_pin.sym} 480 -150 0 1 {name=l6 sig_type=std_logic lab=CB}
-C {lab_pin.sym} 380 -90 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {CC: cascode (Ahuja) compensation from the gate side CB into the
-low-impedance fold node X. 1.2 pF: phase margin ~70 deg at crossover
-gm2/(2 pi Cc) ~9 MHz with 15 pF on GATE; 28.3u square cap_cmim.} 230 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 30 0 0 {name=PX model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 -30 0 0 {name=MNF
+C {lab_pin.sym} 670 -110 0 1 {name=l37 lab=X}
+C {lab_pin.sym} 630 -80 0 0 {name=l38 lab=X}
+C {lab_pin.sym} 670 -50 0 1 {name=l39 lab=XS}
+C {lab_pin.sym} 670 -80 0 1 {name=l40 lab=VSS}
+T {MXC  X clamp
+keeps X below ~0.9 V on
+a falling edge: less undershoot} 560 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 120 0 0 {name=MXS
 l=0.5u
-w=3u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -360 0 -20 0 {lab=X}
-N -20 0 280 0 {lab=X}
-N 280 0 480 0 {lab=X}
-N 480 0 600 0 {lab=X}
-N 600 0 780 0 {lab=X}
-C {lab_wire.sym} 120 0 0 0 {name=l9 sig_type=std_logic lab=X}
-N 740 -30 700 -30 {lab=VCN}
-C {lab_pin.sym} 700 -30 0 0 {name=l10 sig_type=std_logic lab=VCN}
-N 780 -30 860 -30 {lab=VSS}
-C {lab_pin.sym} 860 -30 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {MNF: fold, common gate, X -> ZDRV at
-IF ~10.5 uA; 3u/0.5u: short L for gm and little
-capacitance at X (gain margin ~10 dB). It stays
-saturated while ZDRV > VCN - VT, the tightest at
-the fast corner (>= 88 mV of margin, R4).} 760 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -480 0 0 {name=MPF
+C {lab_pin.sym} 670 90 0 1 {name=l41 lab=XS}
+C {lab_pin.sym} 630 120 0 0 {name=l42 lab=VCN}
+C {lab_pin.sym} 670 150 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 670 120 0 1 {name=l44 lab=VSS}
+T {MXS  clamp foot
+open in power-down} 560 180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=CC
+model=cap_cmim
+w=23.3u
+l=23.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 400 -430 0 1 {name=l45 lab=CB}
+C {lab_pin.sym} 400 -370 0 1 {name=l46 lab=X}
+T {CC  Ahuja, gate side into X
+0.9 pF: gm2/Cc ~9 MHz at slow_hot,
+fold pole gm_F/Cc ~4 x above} 310 -330 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MNF
+l=0.5u
+w=18u
+ng=6
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -330 0 1 {name=l47 lab=ZDRV}
+C {lab_pin.sym} 880 -300 0 0 {name=l48 lab=VCN}
+C {lab_pin.sym} 920 -270 0 1 {name=l49 lab=X}
+C {lab_pin.sym} 920 -300 0 1 {name=l50 lab=VSS}
+T {MNF  fold, X -> ZDRV
+wide: ~290 uS at 15 uA
+puts the fold pole above
+the crossover} 810 -240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MPF
 l=2u
-w=20u
-ng=2
+w=30u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 780 -480 780 -510 {lab=}
-N 780 -510 780 -560 {lab=VDD}
-N 740 -480 700 -480 {lab=VBP}
-C {lab_pin.sym} 700 -480 0 0 {name=l12 sig_type=std_logic lab=VBP}
-T {MPF: IF source into Y, 2 VBP units (10u/2u per 5 uA),
-20u/2u ng=2. Not cascoded: at the fast corner MP1 rests
-at VSG ~0.6 V and a cascode would leave no VDS margin
-(R4); L=2u still gives ~55 dB of loop gain.} 410 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -320 0 0 {name=MP1
+C {lab_pin.sym} 1220 -630 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1180 -600 0 0 {name=l52 lab=VBP}
+C {lab_pin.sym} 1220 -570 0 1 {name=l53 lab=Y}
+C {lab_pin.sym} 1220 -600 0 1 {name=l54 lab=VDD}
+T {MPF  IF into Y, 15 uA
+3 VBP units, uncascoded
+for headroom at fast (R4)} 1110 -540 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MP1
 l=0.5u
 w=20u
 ng=10
@@ -210,7 +248,14 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -120 0 0 {name=MN1
+C {lab_pin.sym} 1220 -330 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1180 -300 0 0 {name=l56 lab=Y}
+C {lab_pin.sym} 1220 -270 0 1 {name=l57 lab=GATE}
+C {lab_pin.sym} 1220 -300 0 1 {name=l58 lab=VDD}
+T {MP1  sourcing device
+0.6 mA at 0.6 V VSD (R10)} 1110 -240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -80 0 0 {name=MN1
 l=0.5u
 w=4u
 ng=2
@@ -218,37 +263,55 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1040 -320 1040 -350 {lab=}
-N 1040 -120 1040 -90 {lab=}
-N 1040 -350 1040 -560 {lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 900 -290 0 0 {name=PY model=cparasitic C=20f spiceprefix=X}
-N 780 -450 780 -320 {lab=Y}
-N 780 -320 900 -320 {lab=Y}
-N 900 -320 1000 -320 {lab=Y}
-C {lab_wire.sym} 840 -320 0 0 {name=l13 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 900 -260 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 -90 0 0 {name=PZ model=cparasitic C=20f spiceprefix=X}
-N 780 -60 780 -120 {lab=ZDRV}
-N 780 -120 900 -120 {lab=ZDRV}
-N 900 -120 1000 -120 {lab=ZDRV}
-C {lab_wire.sym} 840 -120 0 0 {name=l15 sig_type=std_logic lab=ZDRV}
-C {lab_pin.sym} 900 -60 0 0 {name=l16 sig_type=std_logic lab=VSS}
-N 1040 -290 1040 -200 {lab=GATE}
-N 1040 -200 1040 -150 {lab=GATE}
-C {sg13g2_pr/cap_cpara.sym} 1220 -170 0 0 {name=PG model=cparasitic C=50f spiceprefix=X}
-N 1040 -200 1220 -200 {lab=GATE}
-N 1220 -200 1420 -200 {lab=GATE}
-C {lab_pin.sym} 1220 -140 0 0 {name=l17 sig_type=std_logic lab=VSS}
-N 1040 -90 1040 300 {lab=VSS}
-T {MP1: sourcing device, 20u/0.5u (10 fingers): ~33 uA
-at rest with VSG ~0.8 V (Y ~VDD - 0.8, headroom for
-the IF source, R4); >1 mA at VSG 1.9 V with 0.6 V
-source-drain (R10).} 1130 -380 0 0 0.2 0.2 {}
-T {MN1: sinking device, 4u/0.5u ng=2 (W/L 8): ~20 uA at
-rest (cm_inverter's translinear replica) at a VGS that keeps
-the fold MNF saturated at the fast corner (R4); ~1 mA with
-ZDRV at its clamp (~2.2 V); short L keeps ZDRV's capacitance,
-and so the loop's second pole, low (phase margin).} 1070 -70 0 0 0.2 0.2 {}
-T {PX, PY, PZ (20 fF), PCB (10 fF), PG (50 fF): estimated
-wire loads until the core is drawn (kit cparasitic,
-follows the cap corner).} 760 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -110 0 1 {name=l59 lab=GATE}
+C {lab_pin.sym} 1180 -80 0 0 {name=l60 lab=ZDRV}
+C {lab_pin.sym} 1220 -50 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1220 -80 0 1 {name=l62 lab=VSS}
+T {MN1  sinking device
+W/L 8, small gate on ZDRV} 1110 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} -900 400 0 0 {name=PX model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -900 370 0 1 {name=l63 lab=X}
+C {lab_pin.sym} -900 430 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -750 400 0 0 {name=PY model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -750 370 0 1 {name=l65 lab=Y}
+C {lab_pin.sym} -750 430 0 1 {name=l66 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -600 400 0 0 {name=PZ model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -600 370 0 1 {name=l67 lab=ZDRV}
+C {lab_pin.sym} -600 430 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -450 400 0 0 {name=PG model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} -450 370 0 1 {name=l69 lab=GATE}
+C {lab_pin.sym} -450 430 0 1 {name=l70 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=PCB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -300 370 0 1 {name=l71 lab=CB}
+C {lab_pin.sym} -300 430 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -150 400 0 0 {name=PFB model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -150 370 0 1 {name=l73 lab=FB}
+C {lab_pin.sym} -150 430 0 1 {name=l74 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=PW model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 370 0 1 {name=l75 lab=W}
+C {lab_pin.sym} 0 430 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 150 400 0 0 {name=PD2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 150 370 0 1 {name=l77 lab=D2}
+C {lab_pin.sym} 150 430 0 1 {name=l78 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=PDF model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 370 0 1 {name=l79 lab=DF}
+C {lab_pin.sym} 300 430 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 450 400 0 0 {name=PXS model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 450 370 0 1 {name=l81 lab=XS}
+C {lab_pin.sym} 450 430 0 1 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=PVBN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 370 0 1 {name=l83 lab=VBN}
+C {lab_pin.sym} 600 430 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 750 400 0 0 {name=PVCN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 750 370 0 1 {name=l85 lab=VCN}
+C {lab_pin.sym} 750 430 0 1 {name=l86 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=PVBP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 370 0 1 {name=l87 lab=VBP}
+C {lab_pin.sym} 900 430 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=PVIN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1050 370 0 1 {name=l89 lab=VIN}
+C {lab_pin.sym} 1050 430 0 1 {name=l90 lab=VSS}
+T {Kit cparasitic, follows the cap corner.
+The drawn core drops them: its
+extraction brings the real ones.} 1200 360 0 0 0.2 0.2 {}
