@@ -98,5 +98,5 @@ Tools:
 | sign-off configuration, locked limits, open items | `signoff/pleat_drive.toml`, `signoff/pleat_drive.limits.toml`, `signoff/pending` |
 | planted faults (deliberate test bugs) | `tests/faults/*.patch` |
 | tests of the project's own scripts | `tests/` (cases in `tests/cases/`) |
-| design review table, design failures | `docs/review.md`, `docs/failures.md` |
+| design review table, design failures | `doc/design_review.rst`, `doc/failures.md` |
 | everything generated | `build/` (never committed) |
