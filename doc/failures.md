@@ -107,6 +107,61 @@ kept); all others name the bench and corner (`signoff sim signoff/pleat_drive.to
 17. **pd_clamp: release delay 22.2 ns at slow_hot** against the 5 to 20 ns aimed at. Fix: the inverter's
     PMOS at 0.3u/3u: 9.9 to 16.5 ns over the corners.
 
+## Corners and mismatch (issue: class-AB rising edge, stable loop under load, bias fail-safe)
+
+Figures marked "trial run" come from `signoff sim` on a trial configuration over edited copies of
+the cell netlists (not kept), at the corner named; "pm with load" is the loop bench with a DC
+current drawn from GATE (positive: the buffer sources it).
+
+18. **Rising edge class A without the input-edge boost.**
+    Trial run, the first cut less CB0, RB and MNB, later with Cc 0.9 pF: rising slew 13.6 V/us
+    (slow, slow_hot) to 19.7 V/us (fast), equal for 2 and 30 ns input edges. Cause: on a rising edge
+    the X sink must absorb Cc's current while the fold still pulls IF, so the slew is
+    (X sink - IF)/Cc. Fix: a class-AB X sink driven by the loop's own error (item 22).
+
+19. **Loop oscillation while the buffer sources current (finding F2).**
+    Trial run, pm with load, first cut at slow_hot, vg 1.2 V: gain margin 1.9 dB at +200 uA and
+    0.75 dB at +500 uA; the kick bench grew to 13 mV peak to peak. Cause: with MPC cut off the fold's
+    current reaches Y only through MNC (2u/1u at 10 uA), whose pole at ZDRV sits inside the inner
+    (Cc) loop, and that loop's gain grows with MP1's gm (four times at 500 uA). Fix: MNC 4u/0.5u with
+    its replica MNCR 2u/0.5u (gain margin 4.7 dB), then a wider fold device and more IF (item 21).
+
+20. **Split fold (one fold device into Y, one into ZDRV): unstable while sinking.**
+    Trial run, pm with load, slow_hot: sourcing gain margin rose to 5.9 to 9.9 dB, but at -200 uA the
+    loop gain crossed -180 deg at +7.5 dB (35 MHz). Cause: the floating pair then carries only the
+    ZDRV share of IF, and its pole moves into the sinking side's inner loop. Rejected.
+
+21. **Higher crossover with Cc 1.33 pF: phase margin 42 deg.**
+    Trial run, MP2 24u/1u, slow_hot: crossover 16 MHz, phase margin 42 deg; Cc 2.1 pF brought it back
+    to 8.3 MHz but the sourcing gain margin to 3.2 dB. Cause: Cc loads the fold node X to the gate,
+    an AC ground, so the fold's pole is gm_F/(Cc + C_X), ~11 MHz with MNF 3u/0.5u at 10 uA: below the
+    inner loop's crossover. Also tried and rejected: 100 and 250 fF Miller from Y to GATE (phase
+    margin at rest 63 and 56 deg, crossover down), 3 and 8 kOhm in series with Cc (8 kOhm: 28 deg),
+    100 to 400 fF more on Y. Fix: Cc 0.9 pF, MNF 18u/0.5u at IF 15 uA (gm_F ~290 uS at typ, fold
+    pole ~4 x the crossover), MP2 kept at 6u/1u: crossover 9.0 to 9.4 MHz at slow_hot, phase margin
+    >= 59 deg and gain margin >= 9.2 dB over -500 to +500 uA at every corner (trial run).
+
+22. **Class-AB X sink, first sizing: 143 mV overshoot.**
+    Trial run, fast, 2 ns edges: the replica comparator (MP2S = MP2/6, MND, MNM, MPW) with a 13u/1u
+    boost device on a 1u/1u diode gave 39 to 55 V/us rising but 13 to 143 mV overshoot. Cause: the
+    node W (boost gate) discharged slowly once MP2's current returned, so the boost ran on past the
+    level. Fix: 0.5u/0.5u diode and a 4.5u/0.5u boost device (a quarter of the gate area), MNM 2.5x:
+    38 to 49 V/us rising with 2 and 30 ns edges, overshoot at most 43 mV (trial run, all corners).
+
+23. **The wide fold device left 21 mV of VDS margin at the fast corner (finding R4).**
+    Trial run, headroom, fast: MNF 21 to 25 mV. Cause: its smaller VGS lifts X towards ZDRV. First
+    try: bias_mirror's MNC 2.4u (VCN -7 mV only). Fix: MNT 0.9u/5.5u, VCN ~80 mV lower: worst margin
+    111 mV (MNX, slow_hot), MNF >= 118 mV.
+
+24. **Falling-edge undershoot 119 mV at slow after VCN moved down.**
+    Trial run, step, slow, 2 ns edges (80 mV before). Cause: the X clamp's foot MXS has its gate on
+    VCN, so it limited the clamp current. Fix: MXC 16u/0.5u and MXS 32u/0.5u: 80 mV.
+
+25. **Gate noise 316 uVrms at typ against the 300 uVrms stretch limit.**
+    `noise`, typ. Cause: the bias lines' noise, mirrored 5.5 times into the X sink, over the wider loop
+    bandwidth; a trial run with 5 pF ideal capacitors on VBN and VBP gave 193 uVrms. Not fixed: the
+    capacitors would cost ~7,000 um2 of MIM and slow the bias lines' settling at wake.
+
 ## Bench faults met (not design failures; listed so that no figure from them is trusted)
 
 - ngspice does not substitute `{vg}` inside `.control`; `<` is not a comparison in `let` (use `lt`);
