@@ -3,6 +3,10 @@
 
 CELLS   := bias_mirror fvf_core cm_inverter wake_precharge pd_clamp
 CONFIG  := signoff/pleat_drive.toml
+CORE    := signoff/fvf_core.toml
+GDS     := build/layout/fvf_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KPYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER  ?= typ
 TEMP    ?=
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -10,7 +14,7 @@ NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 # --at temp=... only when TEMP is given; otherwise the corner's own temperature
 AT := $(if $(strip $(TEMP)),--at temp=$(TEMP),)
 
-.PHONY: all netlist typ wake signoff test pytest cell-checks clean core-drc core-lvs core-pex model datasheet
+.PHONY: all netlist layout layout-png typ wake signoff test pytest cell-checks clean core-drc core-lvs core-pex model datasheet
 
 all: netlist
 
@@ -24,15 +28,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*" >&2; exit 1; }
 
 # the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step (slew and overshoot)
-typ: netlist
+typ: netlist layout
 	signoff sim $(CONFIG) step --corner typ --at servo=0
 
 # enable edge from power-down, gate parked at VDD: time to settle within 20 mV, vg = 1.2 and 2.4 V
-wake: netlist
+wake: netlist layout
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
 
 # the whole sign-off; only SIGNOFF PASS is signed off
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # the leaf cells' own check decks (bench/cells/*_check.sp) at typ; they print their figures
@@ -47,13 +51,38 @@ cell-checks: netlist
 pytest:
 	python3 -m pytest -q tests
 
-# the README's test command: netlists, own tests, then the sign-off
-test: netlist pytest
+# the README's test command: netlists, the drawn core, own tests, then both sign-offs
+test: netlist layout pytest
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
+# the drawn core: layout/fvf_core.tcl in Magic -> build/layout/fvf_core.gds (always redrawn: 1 s)
+layout:
+	@mkdir -p build/layout
+	@rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fvf_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { grep -i "fvf_core.tcl\|error" build/layout/magic.log >&2; exit 1; }
+	@test -s $(GDS) || { echo "make: magic wrote no $(GDS) (build/layout/magic.log)" >&2; exit 1; }
+
+# the core's drawn checks (signoff/fvf_core.toml); core-drc also prints LU.b and wide-line spacing
+core-drc: layout
+	signoff run $(CORE) --only drc
+	$(KPYTHON) tools/core_rules.py $(GDS) fvf_core
+
+core-lvs: netlist layout
+	signoff run $(CORE) --only lvs
+
+# extraction for the benches: build/extracted/fvf_core.spice
+core-pex: netlist layout
+	signoff run $(CORE) --only pex
+	signoff extract $(CONFIG) fvf_core
+
+# the datasheet's picture of the drawn core
+layout-png: layout
+	@mkdir -p doc/img
+	$(KPYTHON) tools/layout_png.py $(GDS) doc/img/fvf_core_layout.png 1200
+
 # Not built yet (later issues); each stands in signoff/pending
-core-drc core-lvs core-pex:
-	@echo "make $@: the drawn fvf_core (layout/fvf_core.tcl) is not built yet; see signoff/pending" >&2; exit 1
 model:
 	@echo "make model: the Python model (model/) is not built yet; see signoff/pending" >&2; exit 1
 datasheet:

@@ -9,7 +9,6 @@ T {follower and error replica} -1000 -780 0 0 0.3 0.3 {}
 T {class-AB X sink} -400 -780 0 0 0.3 0.3 {}
 T {fold node X} 400 -780 0 0 0.3 0.3 {}
 T {output devices} 1200 -780 0 0 0.3 0.3 {}
-T {estimated wire loads} 1200 300 0 0 0.3 0.3 {}
 C {iopin.sym} -1000 -700 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1000 -660 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -1000 -620 0 0 {name=p3 lab=VIN}
@@ -25,7 +24,7 @@ C {iopin.sym} -700 -580 0 0 {name=p11 lab=CB}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 -300 0 0 {name=MP2
 l=1u
 w=6u
-ng=1
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -57,7 +56,7 @@ error as MP2 does} -740 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -650 -80 0 0 {name=MND
 l=1u
 w=1u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -103,7 +102,7 @@ MNM's 2.5 x I2 / 6} -390 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -80 0 0 {name=MNM
 l=1u
 w=2.5u
-ng=1
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -134,7 +133,7 @@ small: W charges in ~5 ns} -240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -80 0 0 {name=MNB
 l=0.5u
 w=4.5u
-ng=1
+ng=9
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -227,7 +226,7 @@ the crossover} 810 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MPF
 l=2u
 w=30u
-ng=3
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -270,48 +269,3 @@ C {lab_pin.sym} 1220 -80 0 1 {name=l62 lab=VSS}
 T {MN1  sinking device
 W/L 8, small gate on ZDRV} 1110 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} -900 400 0 0 {name=PX model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -900 370 0 1 {name=l63 lab=X}
-C {lab_pin.sym} -900 430 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -750 400 0 0 {name=PY model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -750 370 0 1 {name=l65 lab=Y}
-C {lab_pin.sym} -750 430 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -600 400 0 0 {name=PZ model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -600 370 0 1 {name=l67 lab=ZDRV}
-C {lab_pin.sym} -600 430 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -450 400 0 0 {name=PG model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} -450 370 0 1 {name=l69 lab=GATE}
-C {lab_pin.sym} -450 430 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=PCB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -300 370 0 1 {name=l71 lab=CB}
-C {lab_pin.sym} -300 430 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -150 400 0 0 {name=PFB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -150 370 0 1 {name=l73 lab=FB}
-C {lab_pin.sym} -150 430 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=PW model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 1 {name=l75 lab=W}
-C {lab_pin.sym} 0 430 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 400 0 0 {name=PD2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 150 370 0 1 {name=l77 lab=D2}
-C {lab_pin.sym} 150 430 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=PDF model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 1 {name=l79 lab=DF}
-C {lab_pin.sym} 300 430 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 450 400 0 0 {name=PXS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 370 0 1 {name=l81 lab=XS}
-C {lab_pin.sym} 450 430 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=PVBN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 1 {name=l83 lab=VBN}
-C {lab_pin.sym} 600 430 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 750 400 0 0 {name=PVCN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 370 0 1 {name=l85 lab=VCN}
-C {lab_pin.sym} 750 430 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=PVBP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 370 0 1 {name=l87 lab=VBP}
-C {lab_pin.sym} 900 430 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=PVIN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1050 370 0 1 {name=l89 lab=VIN}
-C {lab_pin.sym} 1050 430 0 1 {name=l90 lab=VSS}
-T {Kit cparasitic, follows the cap corner.
-The drawn core drops them: its
-extraction brings the real ones.} 1200 360 0 0 0.2 0.2 {}

@@ -9,9 +9,11 @@ Fig. 2b, folded for swing), ported from a split 2 V, 0.5 um design to one rail. 
 specification (binding rows, section 6; stretch rows, section 7); the design follows the pleat-drive
 architecture, with the changes listed in the design review table (Design review, changes to the plan).
 
-**Status: first cut, on the schematic.** Every binding row is met at every corner on the schematic with
-the kit's estimated wire loads; the drawn core, the model and the datasheet are not built yet, so the
-sign-off ends SIGNOFF OPEN (see `signoff/pending`). Only SIGNOFF PASS is signed off.
+**Status: first cut, core drawn.** Every binding row is met at every corner on the schematic with
+the kit's estimated wire loads (the table below). The follower core fvf_core is now drawn
+(`layout/fvf_core.tcl`, DRC and LVS clean) and every bench simulates its extracted netlist; the table
+is refreshed by the next whole run. The model and the datasheet are not built yet, so the sign-off
+ends SIGNOFF OPEN (see `signoff/pending`). Only SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -72,17 +74,30 @@ From the project's root, on a machine with the tools below and the IHP SG13G2 ki
 
 ```
 make typ      # the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step, its slew and overshoot
-make test     # the README's test command: xschem netlists, pytest, then the whole sign-off
+make test     # the README's test command: xschem netlists, the drawn core, pytest, then both sign-offs
 ```
 
 Also: `make wake CORNER=slow TEMP=-40` (an enable edge from power-down, gate parked at VDD: the time to
 settle within 20 mV, at vg = 1.2 and 2.4 V; TEMP defaults to the corner's own), `make signoff`, and
-`signoff sim signoff/pleat_drive.toml BENCH --corner typ` for any one bench. `make core-drc core-lvs
-core-pex`, `make model` and `make datasheet` are not built yet and say so.
+`signoff sim signoff/pleat_drive.toml BENCH --corner typ` for any one bench (`--schematic` simulates
+fvf_core's schematic instead of its extraction). `make model` and `make datasheet` are not built yet
+and say so.
+
+The drawn core:
+
+```
+make layout       # layout/fvf_core.tcl in Magic -> build/layout/fvf_core.gds
+make core-drc     # the kit's DRC deck, then LU.b and wide-line spacing (tools/core_rules.py)
+make core-lvs     # the drawn core against xschem/fvf_core.sch
+make core-pex     # extraction: build/extracted/fvf_core.spice, which every bench simulates
+make layout-png   # doc/img/fvf_core_layout.png
+```
+
+![fvf_core as drawn](doc/img/fvf_core_layout.png)
 
 Tools:
-- ngspice 45 (with the kit's OSDI models), xschem (netlists the leaf cells), Magic (for the drawn core,
-  not used yet), GNU make, Python 3.11 with pytest;
+- ngspice 45 (with the kit's OSDI models), xschem (netlists the leaf cells), Magic (draws and extracts
+  the core), GNU make, Python 3.11 with pytest and klayout;
 - `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 
@@ -94,8 +109,11 @@ Tools:
 |---|---|
 | leaf cells (xschem schematics and symbols) | `xschem/bias_mirror`, `fvf_core`, `cm_inverter`, `wake_precharge`, `pd_clamp` (`.sch`, `.sym`); `xschem/xschemrc` |
 | top level (hand-written SPICE), nominal level shift | `netlist/pleat_drive.spice` |
+| drawn core (Magic script), its picture | `layout/fvf_core.tcl`; `tools/layout_png.py`, `doc/img/fvf_core_layout.png` |
+| latch-up and wide-line spacing measure of the drawn core | `tools/core_rules.py` (tested in `tests/test_core_rules.py`) |
 | benches (plain ngspice decks), load fixture, servo | `bench/*.sp`, `bench/load.spice`, `bench/servo.spice`; cell checks in `bench/cells/` |
 | sign-off configuration, locked limits, open items | `signoff/pleat_drive.toml`, `signoff/pleat_drive.limits.toml`, `signoff/pending` |
+| the drawn core's sign-off (drc, lvs, pex, area) | `signoff/fvf_core.toml`, `signoff/fvf_core.limits.toml` (locked) |
 | planted faults (deliberate test bugs) | `tests/faults/*.patch` |
 | tests of the project's own scripts | `tests/` (cases in `tests/cases/`) |
 | design review table, design failures | `doc/design_review.rst`, `doc/failures.md` |

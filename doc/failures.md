@@ -107,6 +107,34 @@ kept); all others name the bench and corner (`signoff sim signoff/pleat_drive.to
 17. **pd_clamp: release delay 22.2 ns at slow_hot** against the 5 to 20 ns aimed at. Fix: the inverter's
     PMOS at 0.3u/3u: 9.9 to 16.5 ns over the corners.
 
+## Drawn core (issue: layout of fvf_core)
+
+Figures from `signoff run signoff/fvf_core.toml --only drc,lvs` on the GDS of `make layout`, and from
+the extraction of `signoff extract signoff/pleat_drive.toml fvf_core` (wiring capacitance, summed
+over each net's Cw lines).
+
+18. **The kit's m2 gate bar over several fingers: 34 M2.b errors.** With via1 on every S/D stripe and on
+    the gates, the generator joins the gates of MP1, MNF, MNX, MXS and the other multi-finger devices
+    with an m2 bar 0.105 um from the S/D m2 (0.21 needed). Fix: those devices keep the kit's m1 gate
+    bar without a via, and the script puts one via1 on a pad beyond the bar, clear of the stripes.
+19. **Dummy gates strapped with an L of m1: M1.b notches and lone m2 pads (M2.d).** Fix: one filled m1
+    rectangle from the gate pad to a stripe, and no gate via on dummies.
+20. **m2 drops from the PMOS and NMOS rows on the shared X lane, 0.45 um apart: M2.b.** The via2 pads
+    were 0.3 um wide. Fix: 0.2 um m2 at the via, the drop's own width (V2.c needs 0.005 um beside the
+    cut).
+21. **Via4 onto Cc's bottom plate at 0.4 um pitch: V4.b.** Fix: 0.45 um.
+22. **Wiring on Y 21 fF, 15 fF of it to VDD; X 39 fF.** First draft: the 6u/2u units all had their
+    drain on the left, so each MPF drain (Y) faced the next unit's VDD source over 6 um, and the Y lane
+    ran 0.3 um beside the VDD lane. Fix: units alternate their drain side (like stripes face, the
+    two stripes of a single finger are alike), Y's lane no longer borders VDD's, and lanes stand
+    0.5 um apart: Y 12.9 fF, X 34.9 fF (of which about 7 fF is Cc's bottom plate to the substrate),
+    ZDRV 8.2 fF, GATE 10.0 fF. The phase margin on the extraction is within 0.3 deg of the schematic
+    without wire loads at every corner (`pm`, vg 1.2 and 2.4 V).
+23. **The planted fault no_classab_sink edited the schematic only.** With fvf_core's layout key the
+    benches simulate the extraction, which the patch no longer reached. Fix: the patch ties MPW's gate
+    to VDD in the schematic and in the drawn core alike, built by `make netlist layout` (in a copy:
+    LVS matches, `step` at typ 14.95 V/us).
+
 ## Bench faults met (not design failures; listed so that no figure from them is trusted)
 
 - ngspice does not substitute `{vg}` inside `.control`; `<` is not a comparison in `let` (use `lt`);
