@@ -1,16 +1,28 @@
-* headroom: VDS - VDSsat of the key devices at gate {vg} (finding R4), from the operating point
-* that the servo sets (the model's own VDSsat, vdss). Each device's margin is printed, and the worst.
-* Device probes name the schematic's instances: once the core is drawn, run this bench on the schematic.
+*------------------------------------------------------------------------------
+* headroom.sp   VDS - VDSsat of the key devices (R4)
+*------------------------------------------------------------------------------
 .include netlist/pleat_drive.spice
 .include bench/load.spice
 .include bench/servo.spice
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-xdut vdd 0 en ibias vin gate fb pleat_drive
-xld gate fb vdd 0 pleat_load
-xib ibias 0 pleat_ibias
-xsv vin gate pleat_servo vg={vg}
+
+* supply; enable held high through the driver
+vdd    vdd    0      {vdd}
+ven    ens    0      {vdd}
+xen    ens    en     vdd  0  pleat_en
+
+* macro, load, bias
+xdut   vdd    0      en  ibias  vin  gate  fb  pleat_drive
+xld    gate   fb     vdd  0  pleat_load
+xib    ibias  0      pleat_ibias
+
+* servo through 1 kOhm, acting in the operating point
+xsv    vsv    gate   pleat_servo vg={vg}
+rin    vsv    vin    1k
 .nodeset v(xsv.nsv)={vg-1.0}
+
+* The probes name the schematic's instances: once the core is
+* drawn, this bench runs on the schematic.
+
 .control
 set num_threads=1
 op

@@ -8,10 +8,10 @@
 * iload  DC current drawn out of GATE (the buffer sources it)
 .param iload=400u vg=1.2
 
-* supply and enable
+* supply; enable held high through the driver
 vdd   vdd   0     {vdd}
 ven   en0   0     {vdd}
-ren   en0   en    1k
+xen   en0   en    vdd  0  pleat_en
 
 * macro, load, bias, DC gate current
 xdut  vdd   0     en  ibias  vin  gate  fb  pleat_drive

@@ -13,10 +13,10 @@
 .param vlo={servo > 0.5 ? vlo_s : 1.2-pleat_vshift}
 .param vhi={servo > 0.5 ? vhi_s : 2.4-pleat_vshift}
 
-* supply and enable
+* supply; enable held high through the driver
 vdd   vdd   0     {vdd}
 ven   en0   0     {vdd}
-ren   en0   en    1k
+xen   en0   en    vdd  0  pleat_en
 
 * macro, load, bias
 xdut  vdd   0     en  ibias  vin  gate  fb  pleat_drive

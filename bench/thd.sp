@@ -1,38 +1,51 @@
-* thd: harmonic distortion of a 1 Vpp, 10 kHz gate swing around 1.8 V
-* The servo sets VIN for 1.8 V in the operating point and then holds it; a 0.5 V, 10 kHz sine is added
-* to VIN (the follower's gain is close to one), through 1 kOhm. Two periods settle, the next four are
-* taken on a uniform 50 ns grid; harmonics 2 to 9 from a DFT at exact multiples of 10 kHz.
+*------------------------------------------------------------------------------
+* thd.sp   Distortion of a 1 Vpp, 10 kHz gate swing at 1.8 V
+*------------------------------------------------------------------------------
 .include netlist/pleat_drive.spice
 .include bench/load.spice
 .include bench/servo.spice
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-xdut vdd 0 en ibias vin gate fb pleat_drive
-xld gate fb vdd 0 pleat_load
-xib ibias 0 pleat_ibias
-xsv vsv gate pleat_servo vg=1.8
+
+* supply; enable held high through the driver
+vdd    vdd    0      {vdd}
+ven    ens    0      {vdd}
+xen    ens    en     vdd  0  pleat_en
+
+* macro, load, bias
+xdut   vdd    0      en  ibias  vin  gate  fb  pleat_drive
+xld    gate   fb     vdd  0  pleat_load
+xib    ibias  0      pleat_ibias
+
+* servo sets VIN for 1.8 V in the operating point, then holds it;
+* 0.5 V sine on top, through 1 kOhm
+xsv    vsv    gate   pleat_servo vg=1.8
 .nodeset v(xsv.nsv)=0.8
-vsin vsv2 vsv dc 0 sin(0 0.5 10k)
-rin vsv2 vin 1k
+vsin   vsv2   vsv    dc 0  sin(0 0.5 10k)
+rin    vsv2   vin    1k
+
 .save v(gate)
+
 .control
 set num_threads=1
 tran 50n 600u 0 100n
+
+* two periods settle; four on a uniform 50 ns grid
 linearize v(gate)
-let t = time
-let g = v(gate)
-let sel = (t ge 200u) * (t lt 600u)
-let n = mean(sel)
-let w = 2*pi*10e3
-let h1 = 2/n*sqrt(mean(sel*g*cos(w*t))^2 + mean(sel*g*sin(w*t))^2)
+let t   = time
+let g   = v(gate)
+let sel = (t ge 200u)*(t lt 600u)
+let n   = mean(sel)
+let w   = 2*pi*10e3
+
+* harmonics 2 to 9 at exact multiples of 10 kHz
+let h1  = 2/n*sqrt(mean(sel*g*cos(w*t))^2 + mean(sel*g*sin(w*t))^2)
 let hsq = 0
-let k = 2
+let k   = 2
 while k le 9
-  let hk = 2/n*sqrt(mean(sel*g*cos(k*w*t))^2 + mean(sel*g*sin(k*w*t))^2)
+  let hk  = 2/n*sqrt(mean(sel*g*cos(k*w*t))^2 + mean(sel*g*sin(k*w*t))^2)
   let hsq = hsq + hk^2
-  let k = k + 1
+  let k   = k + 1
 end
-let thd_db = 10*log10(hsq/h1^2)
+let thd_db    = 10*log10(hsq/h1^2)
 let swing_vpp = 2*h1
 echo "thd_db = $&thd_db"
 echo "swing_vpp = $&swing_vpp"

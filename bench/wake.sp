@@ -1,61 +1,92 @@
-* wake: enable from power-down to within 20 mV of the final gate level {vg}
-* A: enabled at vg (the servo sets VIN in the operating point, then holds it), EN low at 2 us for a
-*    power-down of 20 us (every node of the macro is held to a rail in power-down; the start state
-*    and its drift over the last 2 us are printed), EN high at 22 us (2 ns edge).
-* B: the duty-cycled case: enabled at the other level (3.6 V - vg) until 17 us, EN low for 5 us;
-*    VIN moves to vg's value 0.1 us into the power-down; EN high at 22 us.
-* S: a third macro held enabled at the other level gives B its first VIN.
-* t_wake_us is the larger of A's and B's time from the EN edge to the last exit from +-20 mV of the
-* level at 25 us; undershoot_mv is the deepest excursion below that level.
+*------------------------------------------------------------------------------
+* wake.sp   Enable from power-down to the gate within 20 mV
+*------------------------------------------------------------------------------
 .include netlist/pleat_drive.spice
 .include bench/load.spice
 .include bench/servo.spice
-vdd vdd 0 {vdd}
-vena ena 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 22u 0 22.002u {vdd})
-venb enb 0 pwl(0 {vdd} 17u {vdd} 17.002u 0 22u 0 22.002u {vdd})
-xa vdd 0 ena iba vina gatea fba pleat_drive
-xlda gatea fba vdd 0 pleat_load
-xiba iba 0 pleat_ibias
-xsva vina gatea pleat_servo vg={vg}
+
+* A  enabled at vg, EN low 2 to 22 us (start state printed)
+* B  duty-cycled: enabled at 3.6 V - vg until 17 us, EN low 5 us,
+*    VIN moved to A's 0.1 us into the power-down
+* S  held enabled at 3.6 V - vg: B's first input
+
+* supply and enables through the drivers (2 ns edges)
+vdd    vdd    0      {vdd}
+vena   enas   0      pwl(0 {vdd}  2u {vdd}  2.002u 0  22u 0  22.002u {vdd})
+venb   enbs   0      pwl(0 {vdd}  17u {vdd}  17.002u 0  22u 0  22.002u {vdd})
+vens   enss   0      {vdd}
+xena   enas   ena    vdd  0  pleat_en
+xenb   enbs   enb    vdd  0  pleat_en
+xens   enss   ens    vdd  0  pleat_en
+
+* A
+xa     vdd    0      ena  iba  vina  gatea  fba  pleat_drive
+xlda   gatea  fba    vdd  0  pleat_load
+xiba   iba    0      pleat_ibias
+xsva   vsva   gatea  pleat_servo vg={vg}
+rina   vsva   vina   1k
 .nodeset v(xsva.nsv)={vg-1.0}
-xs vdd 0 vdd ibs vins gates fbs pleat_drive
-xlds gates fbs vdd 0 pleat_load
-xibs ibs 0 pleat_ibias
-xsvs vins gates pleat_servo vg={3.6-vg}
+
+* S
+xs     vdd    0      ens  ibs  vins  gates  fbs  pleat_drive
+xlds   gates  fbs    vdd  0  pleat_load
+xibs   ibs    0      pleat_ibias
+xsvs   vsvs   gates  pleat_servo vg={3.6-vg}
+rins   vsvs   vins   1k
 .nodeset v(xsvs.nsv)={2.6-vg}
-bvinb vinb 0 v = (time < 17.1u) ? v(vins) : v(vina)
-xb vdd 0 enb ibb vinb gateb fbb pleat_drive
-xldb gateb fbb vdd 0 pleat_load
-xibb ibb 0 pleat_ibias
-.save v(gatea) v(gateb) v(xa.cb) v(xa.y) v(xa.zdrv) v(xa.xcore.x) v(vina) v(vins) v(vinb)
+
+* B
+bvinb  vsvb   0      v = (time < 17.1u) ? v(vsvs) : v(vsva)
+rinb   vsvb   vinb   1k
+xb     vdd    0      enb  ibb  vinb  gateb  fbb  pleat_drive
+xldb   gateb  fbb    vdd  0  pleat_load
+xibb   ibb    0      pleat_ibias
+
+.save v(vdd) v(ena) v(gatea) v(gateb) v(xa.cb) v(xa.y) v(xa.zdrv) v(xa.xcore.x) v(vina) v(vins) v(vinb)
+
 .control
 set num_threads=1
 tran 2n 25u 0 2n
-meas tran fina find v(gatea) at=25u
-meas tran finb find v(gateb) at=25u
-meas tran vgate_pd find v(gatea) at=21.99u
-meas tran g0 find v(gatea) at=20u
-meas tran cb0 find v(xa.cb) at=20u
-meas tran cb1 find v(xa.cb) at=21.99u
-meas tran y0 find v(xa.y) at=20u
-meas tran y1 find v(xa.y) at=21.99u
-meas tran z0 find v(xa.zdrv) at=20u
-meas tran z1 find v(xa.zdrv) at=21.99u
-meas tran x0 find v(xa.xcore.x) at=20u
-meas tran x1 find v(xa.xcore.x) at=21.99u
+
+* final levels
+meas tran fina     find v(gatea)     at=25u
+meas tran finb     find v(gateb)     at=25u
+
+* start state and its drift over the last 2 us of power-down
+meas tran vgate_pd find v(gatea)     at=21.99u
+meas tran g0       find v(gatea)     at=20u
+meas tran cb0      find v(xa.cb)     at=20u
+meas tran cb1      find v(xa.cb)     at=21.99u
+meas tran y0       find v(xa.y)      at=20u
+meas tran y1       find v(xa.y)      at=21.99u
+meas tran z0       find v(xa.zdrv)   at=20u
+meas tran z1       find v(xa.zdrv)   at=21.99u
+meas tran x0       find v(xa.xcore.x) at=20u
+meas tran x1       find v(xa.xcore.x) at=21.99u
 let pd_drift_mv = 1e3*max(max(max(abs(cb1-cb0), abs(y1-y0)), max(abs(z1-z0), abs(x1-x0))), abs(vgate_pd-g0))
-let late = time gt 22u
-let bada = late * (abs(v(gatea) - fina) gt 0.02)
-let badb = late * (abs(v(gateb) - finb) gt 0.02)
-let t_wake_long_us = (vecmax(time*bada) - 22u)*1e6
+
+* enable driver's delay to the macro's EN pin
+meas tran vdd_v    find v(vdd)       at=25u
+let vhalf = vdd_v/2
+meas tran ten      when v(ena)=vhalf rise=1 from=21u
+let en_delay_ns = (ten - 22.001u)*1e9
+
+* last exit from +-20 mV after the EN edge at 22 us
+let late  = time gt 22u
+let bada  = late*(abs(v(gatea) - fina) gt 0.02)
+let badb  = late*(abs(v(gateb) - finb) gt 0.02)
+let t_wake_long_us  = (vecmax(time*bada) - 22u)*1e6
 let t_wake_short_us = (vecmax(time*badb) - 22u)*1e6
-let t_wake_us = max(t_wake_long_us, t_wake_short_us)
-let undershoot_long_mv = 1e3*(fina - vecmin(v(gatea) + 10*(1-late)))
+let t_wake_us       = max(t_wake_long_us, t_wake_short_us)
+
+* deepest excursion below the final level
+let undershoot_long_mv  = 1e3*(fina - vecmin(v(gatea) + 10*(1-late)))
 let undershoot_short_mv = 1e3*(finb - vecmin(v(gateb) + 10*(1-late)))
-let undershoot_mv = max(undershoot_long_mv, undershoot_short_mv)
+let undershoot_mv       = max(undershoot_long_mv, undershoot_short_mv)
+
 let start_gate_v = vgate_pd
-let start_cb_v = cb1
-let start_y_v = y1
+let start_cb_v   = cb1
+let start_y_v    = y1
 let start_zdrv_v = z1
 echo "t_wake_us = $&t_wake_us"
 echo "t_wake_long_us = $&t_wake_long_us"
@@ -66,5 +97,6 @@ echo "start_cb_v = $&start_cb_v"
 echo "start_y_v = $&start_y_v"
 echo "start_zdrv_v = $&start_zdrv_v"
 echo "pd_drift_mv = $&pd_drift_mv"
+echo "en_delay_ns = $&en_delay_ns"
 .endc
 .end
