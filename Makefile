@@ -10,7 +10,7 @@ NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 # --at temp=... only when TEMP is given; otherwise the corner's own temperature
 AT := $(if $(strip $(TEMP)),--at temp=$(TEMP),)
 
-.PHONY: all netlist typ wake signoff test pytest cell-checks clean core-drc core-lvs core-pex model datasheet
+.PHONY: all netlist typ wake signoff test pytest cell-checks crossings clean core-drc core-lvs core-pex model datasheet
 
 all: netlist
 
@@ -39,9 +39,15 @@ signoff: netlist
 cell-checks: netlist
 	@mkdir -p build/cells
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/
+	python3 tools/crossings.py --corner-file typ build/cells/corner.spice
 	ln -sfn ../../build build/cells/build
 	ln -sfn ../../bench build/cells/bench
 	for d in bench/cells/*_check.sp; do echo "== $$d"; (cd build/cells && PDK=ihp-sg13g2 ngspice -b $$d) | grep -E '^[a-z_0-9]+ += ' || exit 1; done
+
+# each block's check deck once at each crossing of the specification's ranges
+# (outside CI): writes doc/crossings.md
+crossings: netlist
+	python3 tools/crossings.py
 
 # the project's own tests of its measurement and log code
 pytest:

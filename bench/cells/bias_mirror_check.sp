@@ -1,12 +1,9 @@
-* bias_mirror check: enabled current, unit currents, cascode margins, start from power-down,
-* settling at 0.3 us after EN rises, power-down current with the IBIAS mirror still on.
-* Run with `make cell-checks` (typ; edit the corner lines below for another corner).
-* Corner: the four lines below. typ: mos_tt, cap_typ, 27, 3.3 | slow: mos_ss, cap_wcs, -40, 3.0
-*         slow_hot: mos_ss, cap_wcs, 125, 3.0 | fast: mos_ff, cap_bcs, 125, 3.6
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3
+*------------------------------------------------------------------------------
+* bias_mirror_check.sp   Bias lines alone: currents, margins, settling, park
+*------------------------------------------------------------------------------
+* corner.spice: models, temperature and vdd, written by make cell-checks
+* (typ) or tools/crossings.py
+.include corner.spice
 
 .include build/netlist/bias_mirror.spice
 .options method=gear reltol=1e-4

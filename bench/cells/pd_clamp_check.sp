@@ -1,10 +1,9 @@
-* pd_clamp check: park time, off-leakage into GATE, power-down current, capacitance added on GATE.
-* Run with `make cell-checks` (typ; edit the corner lines below for another corner).
-* Corner: the three lines below. typ: mos_tt, 27, 3.3 | slow: mos_ss, -40, 3.0
-*         slow_hot: mos_ss, 125, 3.0 | fast: mos_ff, 125, 3.6
-.lib cornerMOShv.lib mos_tt
-.temp 27
-.param vdd=3.3
+*------------------------------------------------------------------------------
+* pd_clamp_check.sp   Gate clamp alone: park, release, leakage, load
+*------------------------------------------------------------------------------
+* corner.spice: models, temperature and vdd, written by make cell-checks
+* (typ) or tools/crossings.py
+.include corner.spice
 
 .include build/netlist/pd_clamp.spice
 .options method=gear reltol=1e-4
