@@ -56,18 +56,18 @@ sets one, is given with its source, and a figure outside it is marked MISS.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
-| vin_lo_v | >= 0 | 0.2071 | 0.125 | 0.3073 | 0.2433 | 0.198 | 0.2433 | architecture 3: VIN 0 to 1.6 V |
-| shift_v |  | 0.9918 | 1.074 | 0.8913 | 0.9557 | 1.001 | 0.9557 |  |
-| vin_hi_v | <= 1.6 | 1.409 | 1.327 | 1.51 | 1.445 | 1.4 | 1.445 | architecture 3: VIN 0 to 1.6 V |
-| i2_ua |  | 11.5 | 11.12 | 12.41 | 11.29 | 11.82 | 11.29 |  |
-| if_ua |  | 14.99 | 14.99 | 14.99 | 14.99 | 14.99 | 14.99 |  |
+| vin_lo_v | >= 0 | 0.2236 | 0.1416 | 0.3232 | 0.2636 | 0.2097 | 0.2636 | architecture 3: VIN 0 to 1.6 V |
+| shift_v |  | 0.9752 | 1.057 | 0.8754 | 0.9354 | 0.9888 | 0.9354 |  |
+| vin_hi_v | <= 1.6 | 1.426 | 1.343 | 1.526 | 1.465 | 1.412 | 1.465 | architecture 3: VIN 0 to 1.6 V |
+| i2_ua |  | 11.41 | 11.01 | 12.34 | 11.17 | 11.76 | 11.17 |  |
+| if_ua |  | 15.08 | 15.1 | 15.05 | 15.12 | 15.04 | 15.12 |  |
 | x_sink_ua |  | 26.49 | 26.11 | 26.93 | 26.28 | 26.78 | 26.28 |  |
-| boost_rest_ua | <= 4 | 5.4e-07 | 4.549e-05 | 0.0004474 | 5.87e-06 | 4.326e-05 | 5.87e-06 | architecture 4: boost <= 4 uA at rest |
-| margin_min_mv | >= 50 | 109.7 | 105.3 | 117 | 120.8 | 104.4 | 120.8 | headroom row (R4): >= 50 mV |
-| ipd_na | <= 35 | 0.003529 | 5.576e-05 | 3.424 | 0.0106 | 0.3566 | 0.0106 | architecture 4: <= 35 nA in power-down |
-| boost_threshold_pct |  | 70.55 | 91.66 | 57.8 | 87.72 | 61.28 | 87.72 |  |
-| boost_peak_ua |  | 20.45 | 18.51 | 21.23 | 17.69 | 21.86 | 17.69 |  |
-| x_sink_peak_ua | >= 44 | 46.63 | 44.37 | 47.77 | **43.76 MISS** | 48.17 | **43.76 MISS** | architecture 4: >= 1.4 x 35 V/us x Cc (0.9 pF) |
+| boost_rest_ua | <= 4 | 3.638e-07 | 5.642e-11 | 0.0007068 | 5.449e-09 | 5.246e-05 | 5.449e-09 | architecture 4: boost <= 4 uA at rest |
+| margin_min_mv | >= 50 | 109.5 | 105 | 116.8 | 120.5 | 104.2 | 120.5 | headroom row (R4): >= 50 mV |
+| ipd_na | <= 35 | 0.003583 | 5.565e-05 | 3.615 | 0.01061 | 0.3652 | 0.01061 | architecture 4: <= 35 nA in power-down |
+| boost_threshold_pct |  | 59.24 | 60.78 | 55.11 | 61.36 | 56.68 | 61.36 |  |
+| boost_peak_ua |  | 22.19 | 21.05 | 23.33 | 22.12 | 22.47 | 22.12 |  |
+| x_sink_peak_ua | >= 44 | 48.35 | 46.9 | 49.84 | 48.16 | 48.78 | 48.16 | architecture 4: >= 1.4 x 35 V/us x Cc (0.9 pF) |
 
 ## 4 cm_inverter
 
@@ -132,5 +132,3 @@ Each figure outside its budget and each run that did not complete cleanly:
 - bias_mirror settle_err_pct = 0.6374 at typ (budget <= 0.5)
 - bias_mirror settle_err_pct = 0.5386 at ss_3v6_m40 (budget <= 0.5)
 - bias_mirror settle_err_pct = 1.009 at ff_3v0_125 (budget <= 0.5)
-- fvf_core x_sink_peak_ua = 43.76 at ff_3v6_m40 (budget >= 44)
-- fvf_core x_sink_peak_ua = 43.76 at ff_wcs_3v6_m40 (budget >= 44)
