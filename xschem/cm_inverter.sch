@@ -4,13 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cm_inverter: class-AB drive of the sinking device MN1 (gate ZDRV) from the follower's node Y (MP1's gate)
-(architecture section 4; findings R2, R3). Ports: VDD VSS VBN VBP ENB Y ZDRV.
-The floating class-AB pair MPC/MNC carries the fold's IF from Y to ZDRV, so Y and ZDRV move together as one
-high-impedance node (R2: no second integrator in the loop); either device lets its node run to a rail for a large current.
-Two translinear replicas at 2.5 uA each bias the pair's gates: MP1/10 over an MPC copy sets VBPC (MP1 rests at ~33 uA, typ),
-MN1/7.5 under an MNC copy sets VBNC (MN1 rests at ~20 uA, typ). MYC and MZC limit the excursions of Y and ZDRV (R3).
-Power-down (ENB high): MZD, MBN pull ZDRV, VBNC to VSS, MBP pulls VBPC to VDD: no floating node.} -2000 -880 0 0 0.3 0.3 {}
+T {cm_inverter: floating class-AB pair that drives the sinking device} -2000 -880 0 0 0.3 0.3 {}
 T {MIP 1u/0.5u: pull-up of the local inverter ENB -> ENL
 that drives the PMOS park switch MBP; minimum
 device, no static current.} -1980 -658 0 0 0.2 0.2 {}
@@ -46,9 +40,10 @@ T {MIB 5u/2u on VBP: the NMOS replica's 2.5 uA,
 sets VBNC with MN1R, MNCR.} 420 -681 0 0 0.2 0.2 {}
 T {MNCR: MNC / 2, replica diode
 2u/0.5u on VBNC at 2.5 uA} 420 -647 0 0 0.2 0.2 {}
-T {MN1R 0.53u/0.5u = MN1/7.5, diode of the NMOS
-translinear replica at 2.5 uA: with MNCR
-sets MN1's rest current ~20 uA (typ).} 300 -85 0 0 0.2 0.2 {}
+T {MN1R: MN1 / 6.2, replica diode
+0.65u/0.5u at 2.6 uA: MN1 rests
+at ~17 uA (typ), 3 uA below the
+first cut, for supply margin} 300 -85 0 0 0.2 0.2 {}
 T {MBN 0.5u/0.5u: power-down switch,
 VBNC to VSS (no floating node).} 700 -85 0 0 0.2 0.2 {}
 N -2000 -600 -1680 -600 {lab=VDD}
@@ -245,7 +240,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -200 0 0 {name=MN1R
 l=0.5u
-w=0.53u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
