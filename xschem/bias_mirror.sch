@@ -4,29 +4,123 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror: bias lines of pleat-drive (architecture section 4; findings R6, R8, R11).
-IBIAS (5 uA, sunk by the chip's NMOS mirror) flows through MSW into the PMOS diode MP0: VBP.
-Unit densities (the contract): hv PMOS 10u/2u at 5 uA on VBP, hv NMOS 4u/2u at 5 uA on VBN;
-cascode hv NMOS 4u/1u at 5 uA on VCN (no PMOS cascode line: the core's IF source is
-uncascoded for headroom at the fast corner, finding R4).
-VBN: MPN copies IBIAS into the NMOS diode MN0. VCN: a self-cascode replica (a diode replica of the
-cascode over a long triode device on the same gate) fed by the uncascoded copy MPC: every branch
-hangs on VBP through uncascoded devices, so no zero-current state survives EN (R6).
-Power-down (EN low): MSW opens the IBIAS pin path (R8); MPU1 parks VBP at VDD; MND1, MND2
-park VBN, VCN at VSS; every branch has its gate at a rail: leakage only (1.7 nA at ff 125 C).
-Wake (R11): the lines swing about 1 V on 1 pF at 5 uA (~200 ns of slewing); CK1..CK3 kick each line
-toward its final level on the EN edge (ENB falling pulls VBP down; ENI rising pushes VBN, VCN up),
-sized to land just past the final level at ss -40 C, where the diode's excess current pulls it back.
-Enabled: 5 uA (IBIAS) + 5 (VBN) + 1.5 (VCN) uA nominal.} -1400 -1500 0 0 0.3 0.3 {}
-C {iopin.sym} -1300 -900 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -1300 -860 0 0 {name=p_VSS lab=VSS}
-C {iopin.sym} -1300 -820 0 0 {name=p_IBIAS lab=IBIAS}
-C {ipin.sym} -1300 -780 0 0 {name=p_EN lab=EN}
-C {opin.sym} -1300 -740 0 0 {name=p_ENB lab=ENB}
-C {opin.sym} -1300 -700 0 0 {name=p_VBN lab=VBN}
-C {opin.sym} -1300 -660 0 0 {name=p_VCN lab=VCN}
-C {opin.sym} -1300 -620 0 0 {name=p_VBP lab=VBP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -800 -900 0 0 {name=MPI1
+T {bias_mirror
+Bias lines from IBIAS, and the enable qualified by a bias-present detection.} -1700 -1500 0 0 0.3 0.3 {}
+C {iopin.sym} -2100 -900 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} -2100 -860 0 0 {name=p_VSS lab=VSS}
+C {iopin.sym} -2100 -820 0 0 {name=p_IBIAS lab=IBIAS}
+C {ipin.sym} -2100 -780 0 0 {name=p_EN lab=EN}
+C {opin.sym} -2100 -740 0 0 {name=p_ENQ lab=ENQ}
+C {opin.sym} -2100 -700 0 0 {name=p_ENB lab=ENB}
+C {opin.sym} -2100 -660 0 0 {name=p_VBN lab=VBN}
+C {opin.sym} -2100 -620 0 0 {name=p_VCN lab=VCN}
+C {opin.sym} -2100 -580 0 0 {name=p_VBP lab=VBP}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1600 -900 0 0 {name=MPR
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -1620 -900 -1660 -900 {lab=EN}
+C {lab_pin.sym} -1660 -900 0 0 {name=r1 sig_type=std_logic lab=EN}
+N -1580 -930 -1580 -960 {lab=VDD}
+C {lab_pin.sym} -1580 -960 0 1 {name=r2 sig_type=std_logic lab=VDD}
+N -1580 -870 -1580 -840 {lab=ENR}
+C {lab_pin.sym} -1580 -840 0 1 {name=r3 sig_type=std_logic lab=ENR}
+N -1580 -900 -1540 -900 {lab=VDD}
+C {lab_pin.sym} -1540 -900 0 1 {name=r4 sig_type=std_logic lab=VDD}
+T {Raw EN, inverted, for the pin switch only:
+MSW must close at EN, before the bias is known.} -1490 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1600 -500 0 0 {name=MNR
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1620 -500 -1660 -500 {lab=EN}
+C {lab_pin.sym} -1660 -500 0 0 {name=r5 sig_type=std_logic lab=EN}
+N -1580 -530 -1580 -560 {lab=ENR}
+C {lab_pin.sym} -1580 -560 0 1 {name=r6 sig_type=std_logic lab=ENR}
+N -1580 -470 -1580 -440 {lab=VSS}
+C {lab_pin.sym} -1580 -440 0 1 {name=r7 sig_type=std_logic lab=VSS}
+N -1580 -500 -1540 -500 {lab=VSS}
+C {lab_pin.sym} -1540 -500 0 1 {name=r8 sig_type=std_logic lab=VSS}
+T {Small: one switch gate to drive.} -1490 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1600 -100 0 0 {name=MAP1
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -1620 -100 -1660 -100 {lab=EN}
+C {lab_pin.sym} -1660 -100 0 0 {name=r9 sig_type=std_logic lab=EN}
+N -1580 -130 -1580 -160 {lab=VDD}
+C {lab_pin.sym} -1580 -160 0 1 {name=r10 sig_type=std_logic lab=VDD}
+N -1580 -70 -1580 -40 {lab=ENO}
+C {lab_pin.sym} -1580 -40 0 1 {name=r11 sig_type=std_logic lab=ENO}
+N -1580 -100 -1540 -100 {lab=VDD}
+C {lab_pin.sym} -1540 -100 0 1 {name=r12 sig_type=std_logic lab=VDD}
+T {NAND of EN and BOK: EN falling acts at once,
+so power-down entry keeps its order (R9).} -1490 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1600 300 0 0 {name=MAP2
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -1620 300 -1660 300 {lab=BOK}
+C {lab_pin.sym} -1660 300 0 0 {name=r13 sig_type=std_logic lab=BOK}
+N -1580 270 -1580 240 {lab=VDD}
+C {lab_pin.sym} -1580 240 0 1 {name=r14 sig_type=std_logic lab=VDD}
+N -1580 330 -1580 360 {lab=ENO}
+C {lab_pin.sym} -1580 360 0 1 {name=r15 sig_type=std_logic lab=ENO}
+N -1580 300 -1540 300 {lab=VDD}
+C {lab_pin.sym} -1540 300 0 1 {name=r16 sig_type=std_logic lab=VDD}
+T {No bias current, no enable.} -1490 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1600 700 0 0 {name=MAN1
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1620 700 -1660 700 {lab=EN}
+C {lab_pin.sym} -1660 700 0 0 {name=r17 sig_type=std_logic lab=EN}
+N -1580 670 -1580 640 {lab=ENO}
+C {lab_pin.sym} -1580 640 0 1 {name=r18 sig_type=std_logic lab=ENO}
+N -1580 730 -1580 760 {lab=NA}
+C {lab_pin.sym} -1580 760 0 1 {name=r19 sig_type=std_logic lab=NA}
+N -1580 700 -1540 700 {lab=VSS}
+C {lab_pin.sym} -1540 700 0 1 {name=r20 sig_type=std_logic lab=VSS}
+T {Series pull-down, 2u/0.5u:
+ENO drives only MPI2, MNI2.} -1490 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1600 1100 0 0 {name=MAN2
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -1620 1100 -1660 1100 {lab=BOK}
+C {lab_pin.sym} -1660 1100 0 0 {name=r21 sig_type=std_logic lab=BOK}
+N -1580 1070 -1580 1040 {lab=NA}
+C {lab_pin.sym} -1580 1040 0 1 {name=r22 sig_type=std_logic lab=NA}
+N -1580 1130 -1580 1160 {lab=VSS}
+C {lab_pin.sym} -1580 1160 0 1 {name=r23 sig_type=std_logic lab=VSS}
+N -1580 1100 -1540 1100 {lab=VSS}
+C {lab_pin.sym} -1540 1100 0 1 {name=r24 sig_type=std_logic lab=VSS}
+T {As MAN1.} -1490 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 -900 0 0 {name=MPI2
 l=0.5u
 w=8u
 ng=1
@@ -34,17 +128,17 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -820 -900 -860 -900 {lab=EN}
-C {lab_pin.sym} -860 -900 0 0 {name=l11 sig_type=std_logic lab=EN}
+N -820 -900 -860 -900 {lab=ENO}
+C {lab_pin.sym} -860 -900 0 0 {name=l11 sig_type=std_logic lab=ENO}
 N -780 -930 -780 -960 {lab=VDD}
 C {lab_pin.sym} -780 -960 0 1 {name=l13 sig_type=std_logic lab=VDD}
-N -780 -870 -780 -840 {lab=ENB}
-C {lab_pin.sym} -780 -840 0 1 {name=l15 sig_type=std_logic lab=ENB}
+N -780 -870 -780 -840 {lab=ENQ}
+C {lab_pin.sym} -780 -840 0 1 {name=l15 sig_type=std_logic lab=ENQ}
 N -780 -900 -740 -900 {lab=VDD}
 C {lab_pin.sym} -740 -900 0 1 {name=l17 sig_type=std_logic lab=VDD}
-T {MPI1: EN inverter pull-up. 8u/0.5u: ENB rises in ~1 ns
-through the kick caps; gate at a rail, no static current.} -690 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -800 -500 0 0 {name=MNI1
+T {ENQ, the qualified enable. 8u/0.5u: drives the
+up-kicks CK2, CK3 and the precharge's EN in ~1 ns.} -690 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 -500 0 0 {name=MNI2
 l=0.5u
 w=4u
 ng=1
@@ -52,18 +146,17 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -820 -500 -860 -500 {lab=EN}
-C {lab_pin.sym} -860 -500 0 0 {name=l21 sig_type=std_logic lab=EN}
-N -780 -530 -780 -560 {lab=ENB}
-C {lab_pin.sym} -780 -560 0 1 {name=l23 sig_type=std_logic lab=ENB}
+N -820 -500 -860 -500 {lab=ENO}
+C {lab_pin.sym} -860 -500 0 0 {name=l21 sig_type=std_logic lab=ENO}
+N -780 -530 -780 -560 {lab=ENQ}
+C {lab_pin.sym} -780 -560 0 1 {name=l23 sig_type=std_logic lab=ENQ}
 N -780 -470 -780 -440 {lab=VSS}
 C {lab_pin.sym} -780 -440 0 1 {name=l25 sig_type=std_logic lab=VSS}
 N -780 -500 -740 -500 {lab=VSS}
 C {lab_pin.sym} -740 -500 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {MNI1: EN inverter pull-down. 4u/0.5u: ENB falls in ~1 ns
-(EN 50% to ENB 50%) into CK1 and the other cells;
-off in power-down: leakage only.} -690 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -800 -100 0 0 {name=MPI2
+T {ENQ pull-down, 4u/0.5u: falls one gate
+before ENB rises, as EN did (R9).} -690 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 -100 0 0 {name=MPI1
 l=0.5u
 w=8u
 ng=1
@@ -71,17 +164,17 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -820 -100 -860 -100 {lab=ENB}
-C {lab_pin.sym} -860 -100 0 0 {name=l31 sig_type=std_logic lab=ENB}
+N -820 -100 -860 -100 {lab=ENQ}
+C {lab_pin.sym} -860 -100 0 0 {name=l31 sig_type=std_logic lab=ENQ}
 N -780 -130 -780 -160 {lab=VDD}
 C {lab_pin.sym} -780 -160 0 1 {name=l33 sig_type=std_logic lab=VDD}
-N -780 -70 -780 -40 {lab=ENI}
-C {lab_pin.sym} -780 -40 0 1 {name=l35 sig_type=std_logic lab=ENI}
+N -780 -70 -780 -40 {lab=ENB}
+C {lab_pin.sym} -780 -40 0 1 {name=l35 sig_type=std_logic lab=ENB}
 N -780 -100 -740 -100 {lab=VDD}
 C {lab_pin.sym} -740 -100 0 1 {name=l37 sig_type=std_logic lab=VDD}
-T {MPI2: ENI = buffered EN, drives the up-kicks CK2, CK3
-so that the EN pin carries no kick load. 8u/0.5u.} -690 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -800 300 0 0 {name=MNI2
+T {ENB pull-up, 8u/0.5u: rises in ~1 ns
+through CK1 and the other cells' gates.} -690 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 300 0 0 {name=MNI1
 l=0.5u
 w=4u
 ng=1
@@ -89,33 +182,34 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -820 300 -860 300 {lab=ENB}
-C {lab_pin.sym} -860 300 0 0 {name=l41 sig_type=std_logic lab=ENB}
-N -780 270 -780 240 {lab=ENI}
-C {lab_pin.sym} -780 240 0 1 {name=l43 sig_type=std_logic lab=ENI}
+N -820 300 -860 300 {lab=ENQ}
+C {lab_pin.sym} -860 300 0 0 {name=l41 sig_type=std_logic lab=ENQ}
+N -780 270 -780 240 {lab=ENB}
+C {lab_pin.sym} -780 240 0 1 {name=l43 sig_type=std_logic lab=ENB}
 N -780 330 -780 360 {lab=VSS}
 C {lab_pin.sym} -780 360 0 1 {name=l45 sig_type=std_logic lab=VSS}
 N -780 300 -740 300 {lab=VSS}
 C {lab_pin.sym} -740 300 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {MNI2: ENI pull-down. 4u/0.5u, as MNI1.} -690 250 0 0 0.2 0.2 {}
+T {ENB pull-down, 4u/0.5u.} -690 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -900 0 0 {name=MP0
 l=2u
-w=10u
+w=9.5u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -20 -900 -60 -900 {lab=VBP}
-C {lab_pin.sym} -60 -900 0 0 {name=l51 sig_type=std_logic lab=VBP}
+N -20 -900 -60 -900 {lab=VBPI}
+C {lab_pin.sym} -60 -900 0 0 {name=l51 sig_type=std_logic lab=VBPI}
 N 20 -930 20 -960 {lab=VDD}
 C {lab_pin.sym} 20 -960 0 1 {name=l53 sig_type=std_logic lab=VDD}
-N 20 -870 20 -840 {lab=VBP}
-C {lab_pin.sym} 20 -840 0 1 {name=l55 sig_type=std_logic lab=VBP}
+N 20 -870 20 -840 {lab=VBPI}
+C {lab_pin.sym} 20 -840 0 1 {name=l55 sig_type=std_logic lab=VBPI}
 N 20 -900 60 -900 {lab=VDD}
 C {lab_pin.sym} 60 -900 0 1 {name=l57 sig_type=std_logic lab=VDD}
-T {MP0: IBIAS diode, the VBP line. 10u/2u = the unit PMOS
-at 5 uA (contract); L = 2u for output resistance, matching.} 110 -950 0 0 0.2 0.2 {}
+T {IBIAS diode. 9.5u/2u, with MPX the unit 10u/2u
+at 5 uA (contract) once MLS closes; alone on
+VBPI while EN waits for the bias current.} 110 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MSW
 l=0.5u
 w=2u
@@ -124,17 +218,17 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -20 -500 -60 -500 {lab=ENB}
-C {lab_pin.sym} -60 -500 0 0 {name=l61 sig_type=std_logic lab=ENB}
-N 20 -530 20 -560 {lab=VBP}
-C {lab_pin.sym} 20 -560 0 1 {name=l63 sig_type=std_logic lab=VBP}
+N -20 -500 -60 -500 {lab=ENR}
+C {lab_pin.sym} -60 -500 0 0 {name=l61 sig_type=std_logic lab=ENR}
+N 20 -530 20 -560 {lab=VBPI}
+C {lab_pin.sym} 20 -560 0 1 {name=l63 sig_type=std_logic lab=VBPI}
 N 20 -470 20 -440 {lab=IBIAS}
 C {lab_pin.sym} 20 -440 0 1 {name=l65 sig_type=std_logic lab=IBIAS}
 N 20 -500 60 -500 {lab=VDD}
 C {lab_pin.sym} 60 -500 0 1 {name=l67 sig_type=std_logic lab=VDD}
-T {MSW: IBIAS pin switch (R8). PMOS: VSG ~2 V when on,
-few mV drop at 5 uA; opens in power-down so the chip's
-mirror draws nothing. Short L: low Cgd on VBP.} 110 -550 0 0 0.2 0.2 {}
+T {IBIAS pin switch (R8): opens in power-down,
+closes at EN; few mV at 5 uA. Short L: low
+Cgd on VBPI.} 110 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MPU1
 l=0.5u
 w=1u
@@ -151,8 +245,9 @@ N 20 -70 20 -40 {lab=VBP}
 C {lab_pin.sym} 20 -40 0 1 {name=l75 sig_type=std_logic lab=VBP}
 N 20 -100 60 -100 {lab=VDD}
 C {lab_pin.sym} 60 -100 0 1 {name=l77 sig_type=std_logic lab=VDD}
-T {MPU1: parks VBP at VDD in power-down (gate EN).
-Small: off-leakage into VBP << 5 uA when enabled.} 110 -150 0 0 0.2 0.2 {}
+T {Parks VBP at VDD in power-down. Gate on EN,
+not ENQ: a park that fed MLS would starve the
+detection and give a second operating point.} 110 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPN
 l=2u
 w=10u
@@ -169,8 +264,8 @@ N 20 330 20 360 {lab=VBN}
 C {lab_pin.sym} 20 360 0 1 {name=l85 sig_type=std_logic lab=VBN}
 N 20 300 60 300 {lab=VDD}
 C {lab_pin.sym} 60 300 0 1 {name=l87 sig_type=std_logic lab=VDD}
-T {MPN: copy of MP0 (5 uA) into MN0. 10u/2u unit: 5 uA
-keeps VBN's time constant ~40 ns on 1 pF (R11).} 110 250 0 0 0.2 0.2 {}
+T {Copy of the unit (5 uA) into MN0. 10u/2u:
+5 uA keeps VBN's time constant ~40 ns on 1 pF (R11).} 110 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MN0
 l=2u
 w=4u
@@ -187,7 +282,7 @@ N 20 730 20 760 {lab=VSS}
 C {lab_pin.sym} 20 760 0 1 {name=l95 sig_type=std_logic lab=VSS}
 N 20 700 60 700 {lab=VSS}
 C {lab_pin.sym} 60 700 0 1 {name=l97 sig_type=std_logic lab=VSS}
-T {MN0: NMOS diode, the VBN line. 4u/2u = the unit NMOS
+T {VBN diode. 4u/2u = the unit NMOS
 at 5 uA (contract).} 110 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -900 0 0 {name=MPC
 l=2u
@@ -205,8 +300,8 @@ N 820 -870 820 -840 {lab=VCN}
 C {lab_pin.sym} 820 -840 0 1 {name=l105 sig_type=std_logic lab=VCN}
 N 820 -900 860 -900 {lab=VDD}
 C {lab_pin.sym} 860 -900 0 1 {name=l107 sig_type=std_logic lab=VDD}
-T {MPC: uncascoded copy feeding the VCN stack, 1.5 uA
-(3u/2u = 0.3 unit): keeps the budget, starts from VBP alone (R6).} 910 -950 0 0 0.2 0.2 {}
+T {Uncascoded feed of the VCN stack, 1.5 uA
+(0.3 unit): starts from VBP alone (R6).} 910 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -500 0 0 {name=MNC
 l=1u
 w=1.2u
@@ -223,9 +318,9 @@ N 820 -470 820 -440 {lab=RN}
 C {lab_pin.sym} 820 -440 0 1 {name=l115 sig_type=std_logic lab=RN}
 N 820 -500 860 -500 {lab=VSS}
 C {lab_pin.sym} 860 -500 0 1 {name=l117 sig_type=std_logic lab=VSS}
-T {MNC: diode replica of the NMOS cascode 4u/1u at 5 uA:
-1.2u/1u at 1.5 uA, same density, source RN = the node X
-of a real unit-plus-cascode, so VCN = V(RN) + VGS(casc).} 910 -550 0 0 0.2 0.2 {}
+T {Diode replica of the cascode 4u/1u at 5 uA:
+1.2u/1u at 1.5 uA, same density; RN stands
+for the node under a real cascode.} 910 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MNT
 l=5.5u
 w=0.9u
@@ -242,10 +337,9 @@ N 820 -70 820 -40 {lab=VSS}
 C {lab_pin.sym} 820 -40 0 1 {name=l125 sig_type=std_logic lab=VSS}
 N 820 -100 860 -100 {lab=VSS}
 C {lab_pin.sym} 860 -100 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {MNT: triode foot of the VCN replica
-0.9u/5.5u: VCN ~80 mV below the first cut's,
-so the wide fold device MNF keeps its
-VDS margin at the fast corner (R4)} 910 -150 0 0 0.2 0.2 {}
+T {Triode foot of the VCN replica. 0.9u/5.5u:
+VCN ~80 mV below the first cut's, so the
+fold device keeps its margin at fast (R4).} 910 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MND1
 l=0.5u
 w=1u
@@ -262,7 +356,7 @@ N 820 330 820 360 {lab=VSS}
 C {lab_pin.sym} 820 360 0 1 {name=l135 sig_type=std_logic lab=VSS}
 N 820 300 860 300 {lab=VSS}
 C {lab_pin.sym} 860 300 0 1 {name=l137 sig_type=std_logic lab=VSS}
-T {MND1: parks VBN at VSS in power-down (gate ENB).} 910 250 0 0 0.2 0.2 {}
+T {Parks VBN at VSS until ENQ.} 910 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=MND2
 l=0.5u
 w=1u
@@ -279,44 +373,295 @@ N 820 730 820 760 {lab=VSS}
 C {lab_pin.sym} 820 760 0 1 {name=l145 sig_type=std_logic lab=VSS}
 N 820 700 860 700 {lab=VSS}
 C {lab_pin.sym} 860 700 0 1 {name=l147 sig_type=std_logic lab=VSS}
-T {MND2: parks VCN at VSS in power-down (gate ENB).} 910 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -760 1150 0 0 {name=CK1
+T {Parks VCN at VSS until ENQ.} 910 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -900 0 0 {name=MPU0
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1580 -900 1540 -900 {lab=EN}
+C {lab_pin.sym} 1540 -900 0 0 {name=d1 sig_type=std_logic lab=EN}
+N 1620 -930 1620 -960 {lab=VDD}
+C {lab_pin.sym} 1620 -960 0 1 {name=d2 sig_type=std_logic lab=VDD}
+N 1620 -870 1620 -840 {lab=VBPI}
+C {lab_pin.sym} 1620 -840 0 1 {name=d3 sig_type=std_logic lab=VBPI}
+N 1620 -900 1660 -900 {lab=VDD}
+C {lab_pin.sym} 1660 -900 0 1 {name=d4 sig_type=std_logic lab=VDD}
+T {Parks VBPI at VDD in power-down.} 1710 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=MLS
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1580 -500 1540 -500 {lab=ENBD}
+C {lab_pin.sym} 1540 -500 0 0 {name=d5 sig_type=std_logic lab=ENBD}
+N 1620 -530 1620 -560 {lab=VBPI}
+C {lab_pin.sym} 1620 -560 0 1 {name=d6 sig_type=std_logic lab=VBPI}
+N 1620 -470 1620 -440 {lab=VBP}
+C {lab_pin.sym} 1620 -440 0 1 {name=d7 sig_type=std_logic lab=VBP}
+N 1620 -500 1660 -500 {lab=VDD}
+C {lab_pin.sym} 1660 -500 0 1 {name=d8 sig_type=std_logic lab=VDD}
+T {Line switch, closes two gates after ENB, once
+CK1 has kicked the line down. Until then the
+1 pF line and its kicks stay off VBPI: a kicked
+line fakes ~1 uA for ~0.3 us with no IBIAS.
+8u/0.5u: MP0 still pulls back the kick's overshoot,
+and MPX's 0.25 uA drops < 1 mV across it.} 1710 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=MPX
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1580 -100 1540 -100 {lab=VBP}
+C {lab_pin.sym} 1540 -100 0 0 {name=d9 sig_type=std_logic lab=VBP}
+N 1620 -130 1620 -160 {lab=VDD}
+C {lab_pin.sym} 1620 -160 0 1 {name=d10 sig_type=std_logic lab=VDD}
+N 1620 -70 1620 -40 {lab=VBP}
+C {lab_pin.sym} 1620 -40 0 1 {name=d11 sig_type=std_logic lab=VBP}
+N 1620 -100 1660 -100 {lab=VDD}
+C {lab_pin.sym} 1660 -100 0 1 {name=d12 sig_type=std_logic lab=VDD}
+T {1/20 of the unit diode, on the line side:
+with MLS open (no bias) the line relaxes
+to VDD instead of floating. L = 4u: its share,
+through MLS, is small.} 1710 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=MPD
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1580 300 1540 300 {lab=VBPI}
+C {lab_pin.sym} 1540 300 0 0 {name=d13 sig_type=std_logic lab=VBPI}
+N 1620 270 1620 240 {lab=VDD}
+C {lab_pin.sym} 1620 240 0 1 {name=d14 sig_type=std_logic lab=VDD}
+N 1620 330 1620 360 {lab=BOK}
+C {lab_pin.sym} 1620 360 0 1 {name=d15 sig_type=std_logic lab=BOK}
+N 1620 300 1660 300 {lab=VDD}
+C {lab_pin.sym} 1660 300 0 1 {name=d16 sig_type=std_logic lab=VDD}
+T {Detection copy, one unit: sources ~IBIAS into
+BOK. Once BOK is high it passes only the weak
+pull-down's current (~0.35 uA at typ), the
+detection's whole cost.} 1710 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 750 0 0 {name=CBD
+model=cap_cmim
+w=9u
+l=9u
+m=1
+spiceprefix=X
+}
+N 1640 720 1640 690 {lab=BOK}
+C {lab_pin.sym} 1640 690 0 1 {name=d17 sig_type=std_logic lab=BOK}
+N 1640 780 1640 810 {lab=VSS}
+C {lab_pin.sym} 1640 810 0 1 {name=d18 sig_type=std_logic lab=VSS}
+T {0.12 pF deglitch: a pin left low draws a
+charge through MP0 at EN as if bias were on.
+Rides out 70 fF of pin load at every corner
+(100 fF but at fast); costs ~30 ns of wake.} 1710 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -900 0 0 {name=MNW1
+l=60u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2380 -900 2340 -900 {lab=VDD}
+C {lab_pin.sym} 2340 -900 0 0 {name=d19 sig_type=std_logic lab=VDD}
+N 2420 -930 2420 -960 {lab=BOK}
+C {lab_pin.sym} 2420 -960 0 1 {name=d20 sig_type=std_logic lab=BOK}
+N 2420 -870 2420 -840 {lab=W1}
+C {lab_pin.sym} 2420 -840 0 1 {name=d21 sig_type=std_logic lab=W1}
+N 2420 -900 2460 -900 {lab=VSS}
+C {lab_pin.sym} 2460 -900 0 1 {name=d22 sig_type=std_logic lab=VSS}
+T {Weak pull-down, three 0.3u/60u in series: the
+threshold, with no bias at hand to make one. IBIAS
+7 to 12 % of nominal enables, 2.4 to 7 % drops out.
+Split so that BOK sees one channel, not 180u.} 2510 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=MNW2
+l=60u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2380 -500 2340 -500 {lab=VDD}
+C {lab_pin.sym} 2340 -500 0 0 {name=d23 sig_type=std_logic lab=VDD}
+N 2420 -530 2420 -560 {lab=W1}
+C {lab_pin.sym} 2420 -560 0 1 {name=d24 sig_type=std_logic lab=W1}
+N 2420 -470 2420 -440 {lab=W2}
+C {lab_pin.sym} 2420 -440 0 1 {name=d25 sig_type=std_logic lab=W2}
+N 2420 -500 2460 -500 {lab=VSS}
+C {lab_pin.sym} 2460 -500 0 1 {name=d26 sig_type=std_logic lab=VSS}
+T {As MNW1.} 2510 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -100 0 0 {name=MNW3
+l=60u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2380 -100 2340 -100 {lab=VDD}
+C {lab_pin.sym} 2340 -100 0 0 {name=d27 sig_type=std_logic lab=VDD}
+N 2420 -130 2420 -160 {lab=W2}
+C {lab_pin.sym} 2420 -160 0 1 {name=d28 sig_type=std_logic lab=W2}
+N 2420 -70 2420 -40 {lab=VSS}
+C {lab_pin.sym} 2420 -40 0 1 {name=d29 sig_type=std_logic lab=VSS}
+N 2420 -100 2460 -100 {lab=VSS}
+C {lab_pin.sym} 2460 -100 0 1 {name=d30 sig_type=std_logic lab=VSS}
+T {As MNW1; shorted by MNH while ENB is high.} 2510 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MNH
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2380 300 2340 300 {lab=ENB}
+C {lab_pin.sym} 2340 300 0 0 {name=d31 sig_type=std_logic lab=ENB}
+N 2420 270 2420 240 {lab=W2}
+C {lab_pin.sym} 2420 240 0 1 {name=d32 sig_type=std_logic lab=W2}
+N 2420 330 2420 360 {lab=VSS}
+C {lab_pin.sym} 2420 360 0 1 {name=d33 sig_type=std_logic lab=VSS}
+N 2420 300 2460 300 {lab=VSS}
+C {lab_pin.sym} 2460 300 0 1 {name=d34 sig_type=std_logic lab=VSS}
+T {Hysteresis: 1.5 x the pull-down until ENQ,
+so a slow IBIAS enables once and drops out
+only below the lower threshold.} 2510 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 700 0 0 {name=MPI3
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -820 700 -860 700 {lab=ENB}
+C {lab_pin.sym} -860 700 0 0 {name=e1 sig_type=std_logic lab=ENB}
+N -780 670 -780 640 {lab=VDD}
+C {lab_pin.sym} -780 640 0 1 {name=e2 sig_type=std_logic lab=VDD}
+N -780 730 -780 760 {lab=ENBN}
+C {lab_pin.sym} -780 760 0 1 {name=e3 sig_type=std_logic lab=ENBN}
+N -780 700 -740 700 {lab=VDD}
+C {lab_pin.sym} -740 700 0 1 {name=e4 sig_type=std_logic lab=VDD}
+T {Two small inverters delay ENB to MLS: a line
+joined to VBPI before its kick lands pulls VBPI
+up and made ENQ chatter once at fast.} -690 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 1100 0 0 {name=MNI3
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -820 1100 -860 1100 {lab=ENB}
+C {lab_pin.sym} -860 1100 0 0 {name=e5 sig_type=std_logic lab=ENB}
+N -780 1070 -780 1040 {lab=ENBN}
+C {lab_pin.sym} -780 1040 0 1 {name=e6 sig_type=std_logic lab=ENBN}
+N -780 1130 -780 1160 {lab=VSS}
+C {lab_pin.sym} -780 1160 0 1 {name=e7 sig_type=std_logic lab=VSS}
+N -780 1100 -740 1100 {lab=VSS}
+C {lab_pin.sym} -740 1100 0 1 {name=e8 sig_type=std_logic lab=VSS}
+T {As MPI3.} -690 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPI4
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N -20 1100 -60 1100 {lab=ENBN}
+C {lab_pin.sym} -60 1100 0 0 {name=e9 sig_type=std_logic lab=ENBN}
+N 20 1070 20 1040 {lab=VDD}
+C {lab_pin.sym} 20 1040 0 1 {name=e10 sig_type=std_logic lab=VDD}
+N 20 1130 20 1160 {lab=ENBD}
+C {lab_pin.sym} 20 1160 0 1 {name=e11 sig_type=std_logic lab=ENBD}
+N 20 1100 60 1100 {lab=VDD}
+C {lab_pin.sym} 60 1100 0 1 {name=e12 sig_type=std_logic lab=VDD}
+T {As MPI3.} 110 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=MNI4
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 780 1100 740 1100 {lab=ENBN}
+C {lab_pin.sym} 740 1100 0 0 {name=e13 sig_type=std_logic lab=ENBN}
+N 820 1070 820 1040 {lab=ENBD}
+C {lab_pin.sym} 820 1040 0 1 {name=e14 sig_type=std_logic lab=ENBD}
+N 820 1130 820 1160 {lab=VSS}
+C {lab_pin.sym} 820 1160 0 1 {name=e15 sig_type=std_logic lab=VSS}
+N 820 1100 860 1100 {lab=VSS}
+C {lab_pin.sym} 860 1100 0 1 {name=e16 sig_type=std_logic lab=VSS}
+T {As MPI3.} 910 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2440 750 0 0 {name=CFB
+model=cap_cmim
+w=3u
+l=3u
+m=1
+spiceprefix=X
+}
+N 2440 720 2440 690 {lab=BOK}
+C {lab_pin.sym} 2440 690 0 1 {name=d35 sig_type=std_logic lab=BOK}
+N 2440 780 2440 810 {lab=ENQ}
+C {lab_pin.sym} 2440 810 0 1 {name=d36 sig_type=std_logic lab=ENQ}
+T {~15 fF from ENQ back to BOK: once ENQ moves
+it kicks BOK ~0.4 V the same way, a clean edge
+on a slow IBIAS; no DC loop, so no second
+operating point.} 2510 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -760 1550 0 0 {name=CK1
 model=cap_cmim
 w=19u
 l=19u
 m=1
 spiceprefix=X
 }
-N -760 1120 -760 1090 {lab=VBP}
-C {lab_pin.sym} -760 1090 0 1 {name=l151 sig_type=std_logic lab=VBP}
-N -760 1180 -760 1210 {lab=ENB}
-C {lab_pin.sym} -760 1210 0 1 {name=l153 sig_type=std_logic lab=ENB}
-T {CK1: 0.54 pF kick, ENB to VBP. Ratio ~0.32 of VDD
-moves VBP by ~1.0 V (its VSG at ss -40 C) on the
-1 pF line load in ~1 ns instead of ~250 ns at 5 uA.} -670 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 1150 0 0 {name=CK2
+N -760 1520 -760 1490 {lab=VBP}
+C {lab_pin.sym} -760 1490 0 1 {name=l151 sig_type=std_logic lab=VBP}
+N -760 1580 -760 1610 {lab=ENB}
+C {lab_pin.sym} -760 1610 0 1 {name=l153 sig_type=std_logic lab=ENB}
+T {0.54 pF kick, ENB to VBP: ~1.0 V on the
+1 pF line in ~1 ns instead of ~250 ns at 5 uA.} -670 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 1550 0 0 {name=CK2
 model=cap_cmim
 w=17.3u
 l=17.3u
 m=1
 spiceprefix=X
 }
-N 40 1120 40 1090 {lab=VBN}
-C {lab_pin.sym} 40 1090 0 1 {name=l157 sig_type=std_logic lab=VBN}
-N 40 1180 40 1210 {lab=ENI}
-C {lab_pin.sym} 40 1210 0 1 {name=l159 sig_type=std_logic lab=ENI}
-T {CK2: 0.45 pF kick, ENI to VBN: lifts VBN to
-~0.9 V (VGS at ss -40 C) on its 1 pF load.} 130 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1150 0 0 {name=CK3
+N 40 1520 40 1490 {lab=VBN}
+C {lab_pin.sym} 40 1490 0 1 {name=l157 sig_type=std_logic lab=VBN}
+N 40 1580 40 1610 {lab=ENQ}
+C {lab_pin.sym} 40 1610 0 1 {name=l159 sig_type=std_logic lab=ENQ}
+T {0.45 pF kick, ENQ to VBN: lifts VBN to
+~0.9 V (VGS at ss -40 C) on its 1 pF load.} 130 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1550 0 0 {name=CK3
 model=cap_cmim
 w=15.5u
 l=15.5u
 m=1
 spiceprefix=X
 }
-N 840 1120 840 1090 {lab=VCN}
-C {lab_pin.sym} 840 1090 0 1 {name=l163 sig_type=std_logic lab=VCN}
-N 840 1180 840 1210 {lab=ENI}
-C {lab_pin.sym} 840 1210 0 1 {name=l165 sig_type=std_logic lab=ENI}
-T {CK3: 0.36 pF kick, ENI to VCN: lifts VCN to
-~1.25 V on its 0.5 pF load (1.5 uA branch).} 930 1100 0 0 0.2 0.2 {}
+N 840 1520 840 1490 {lab=VCN}
+C {lab_pin.sym} 840 1490 0 1 {name=l163 sig_type=std_logic lab=VCN}
+N 840 1580 840 1610 {lab=ENQ}
+C {lab_pin.sym} 840 1610 0 1 {name=l165 sig_type=std_logic lab=ENQ}
+T {0.36 pF kick, ENQ to VCN: lifts VCN to
+~1.25 V on its 0.5 pF load (1.5 uA branch).} 930 1500 0 0 0.2 0.2 {}

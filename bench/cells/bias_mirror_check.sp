@@ -1,5 +1,6 @@
 * bias_mirror check: enabled current, unit currents, cascode margins, start from power-down,
-* settling at 0.3 us after EN rises, power-down current with the IBIAS mirror still on.
+* settling at 0.3 us after EN rises, power-down current with the IBIAS mirror still on;
+* the bias-present detection: its thresholds on a slow IBIAS triangle, and a pin left low.
 * Run with `make cell-checks` (typ; edit the corner lines below for another corner).
 * Corner: the four lines below. typ: mos_tt, cap_typ, 27, 3.3 | slow: mos_ss, cap_wcs, -40, 3.0
 *         slow_hot: mos_ss, cap_wcs, 125, 3.0 | fast: mos_ff, cap_bcs, 125, 3.6
@@ -14,7 +15,7 @@
 * EN: low 0 to 20 us (start from the parked state), high 20 to 30 us, low 30 to 90 us (power-down)
 VDD vdd 0 {vdd}
 VEN en 0 pwl(0 0 20u 0 20.002u {vdd} 30u {vdd} 30.002u 0)
-X1 vdd 0 ibias en enb vbn vcn vbp bias_mirror
+X1 vdd 0 ibias en enq enb vbn vcn vbp bias_mirror
 
 * IBIAS: 5 uA ideal source into an NMOS diode 4u/2u, mirrored by an equal NMOS whose drain is the pin.
 * The mirror stays on in power-down (R8). Its own supply keeps the 5 uA out of VDD's reading.
@@ -41,8 +42,32 @@ XNCU xn vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 XNCC ncd vcn xn 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 VNCD ncd 0 {vdd/2}
 
-.save v(en) v(enb) v(vbp) v(vbn) v(vcn) v(xn) v(ibias) i(vdd) i(vib) i(vpud) i(vnud)
+.save v(en) v(enb) v(enq2) v(ibias2) v(enq3) v(vbp) v(vbn) v(vcn) v(xn) v(ibias) i(vdd) i(vib) i(vpud) i(vnud)
 .save @n.xncu.nsg13_hv_nmos[vdss]
+
+* detection threshold: EN high throughout, IBIAS 0 -> 1.5 uA -> 0 (30 % of nominal) over 90 us
+VDD2 vdd2 0 {vdd}
+X2 vdd2 0 ibias2 vdd2 enq2 enb2 vbn2 vcn2 vbp2 bias_mirror
+VREF2 vref2 0 {vdd}
+IREF2 vref2 nref2 pwl(0 0 45u 1.5u 90u 0)
+XMR3 nref2 nref2 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+XMR4 ibias2 nref2 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+CLBN2 vbn2 0 1.0p
+CLBP2 vbp2 0 1.0p
+CLCN2 vcn2 0 0.5p
+
+* pin left low: IBIAS off, its pin at 0 V with 70 fF when EN rises at 20 us; ENQ must stay low
+VDD3 vdd3 0 {vdd}
+X3 vdd3 0 ibias3 en enq3 enb3 vbn3 vcn3 vbp3 bias_mirror
+XMR5 ibias3 0 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+CPIN3 ibias3 0 70f
+VPIN3 pin3 0 0
+SPIN3 ibias3 pin3 hold3 0 swpin
+VHOLD3 hold3 0 pwl(0 1 19.9u 1 19.91u 0)
+.model swpin sw vt=0.5 vh=0.1 ron=1k roff=1e12
+CLBN3 vbn3 0 1.0p
+CLBP3 vbp3 0 1.0p
+CLCN3 vcn3 0 0.5p
 
 .control
 set num_threads=1
@@ -99,5 +124,13 @@ print idd_en_ua ibias_ua idd_bias_ua i_pu_ua i_nu_ua
 print vbp_v vbn_v vcn_v vcn_margin_mv
 print settle_vbp_pct settle_vbn_pct settle_err_pct settle_vcn_mv t_enb_ns
 print ipd_na ipd_drift_na ibias_pd_na
+* detection thresholds, in % of the 5 uA nominal
+let vh2 = vdd_v/2
+meas tran t_on when v(enq2)=$&vh2 rise=1
+meas tran t_off when v(enq2)=$&vh2 fall=1
+let detect_on_pct = 100*(1.5*t_on/45u)/5
+let detect_off_pct = 100*(1.5*(90u - t_off)/45u)/5
+let enq_pin_low_v = vecmax(v(enq3)*(time gt 20u)*(time lt 30u))
+print detect_on_pct detect_off_pct enq_pin_low_v
 .endc
 .end
