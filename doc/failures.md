@@ -158,9 +158,11 @@ current drawn from GATE (positive: the buffer sources it).
     VCN, so it limited the clamp current. Fix: MXC 16u/0.5u and MXS 32u/0.5u: 80 mV.
 
 25. **Gate noise 316 uVrms at typ against the 300 uVrms stretch limit.**
-    `noise`, typ. Cause: the bias lines' noise, mirrored 5.5 times into the X sink, over the wider loop
-    bandwidth; a trial run with 5 pF ideal capacitors on VBN and VBP gave 193 uVrms. Not fixed: the
-    capacitors would cost ~7,000 um2 of MIM and slow the bias lines' settling at wake.
+    `noise`, typ. Cause: the noise of the VBN reference branch, copied 5.5 times into the X sink, over
+    the wider loop bandwidth; a trial run with 5 pF ideal capacitors on VBN and VBP gave 193 uVrms.
+    First try: 2 pF on VBN with its kick capacitor scaled up 3.7 times: 229 uVrms but wake 0.44 to
+    0.60 us (trial run, vg 1.2 V). Fix: 2 pF (CFN, cap_cmim 36u square) from VBN to VSS in
+    bias_mirror, kick unchanged: 243 uVrms (`noise`, typ, extracted core), wake +0.1 us.
 
 ## Drawn core (same issue, the layout of fvf_core)
 
@@ -190,6 +192,42 @@ over each net's Cw lines).
     to VDD in the schematic and in the drawn core alike, built by `make netlist layout` (in a copy:
     LVS matches, `step` at typ 14.95 V/us).
 
+## Bias fail-safe (same issue, finding F4; a helper's cell work)
+
+Figures from trial decks at typ unless noted.
+
+32. **Detector on the kicked bias lines.** The first detector copied VBN against a weak pull-up; with
+    IBIAS = 0 the copy still read 4 uA at 0.1 us and 1 uA at 0.3 us after EN, the macro enabled and
+    GATE fell by 2.9 V. Cause: the kick capacitors leave charge on the lines that looks like bias
+    current. Fix: the IBIAS diode alone on VBPI, the line switch MLS, the lines parked and kicked by
+    ENQ/ENB.
+33. **A pin left low fakes bias current.** With IBIAS off and the pin at 0 V with 100 fF or more,
+    recharging the pin through MP0 looked like bias for ~10 ns; the kicks then held the false enable
+    and GATE fell to 1.6 V. First fix, rejected: delaying VBPI's release to precharge the pin (it broke
+    the operating point, item 34). Fix: 0.12 pF on BOK (immune up to 70 fF at fast, 100 fF elsewhere).
+34. **Operating point fell back to a transient one** (wake and supply decks, slow and fast): a VBP
+    park gated by ENQ fed the pin through MLS. Fix: parks driven from the EN pin; the only DC loop
+    left is MNH on BOK.
+35. **Two-diode variant deadlocked at slow:** with the pin switched between two diodes there was a gap
+    with no path; ENQ stuck at 0.9 V with 5 uA flowing. Fix: one diode and the line switch.
+36. **MPX's current across MLS:** unit currents -1.8 %, supply -0.5 uA, slews -2 % (cell check,
+    `supply`). Fix: MPX 1u/4u and MLS 8u: -0.35 %.
+37. **ENQ crawled at release** (fast, slow IBIAS ramp): BOK moved ~1.5 V/us and ENQ crossed VDD/2
+    three times in 4 ns. Fix: 15 fF from ENQ back to BOK: one clean edge, no DC loop.
+
+## Mismatch and supply margin (same issue)
+
+38. **Supply current under mismatch 78.1 uA against 80 uA** (`supply`, typ, 30 samples, vg 2.4 V).
+    Cause: the class-AB rest current of MP1 and MN1 is set by small translinear replicas. Fix:
+    MN1's replica MN1R 0.53u -> 0.65u: MN1 rests ~3 uA lower (supply 70.7 -> 67.5 uA, trial run, typ);
+    phase margin at rest rose slightly, gain margin under load >= 10.4 dB (trial run).
+39. **Mirror ratios of unequal finger widths drift with temperature.** Trial deck: a 1u/1u diode
+    mirrored into 2.5u/1u gave 1.36 x at -40 C and 2.07 x at 125 C instead of 2.5 x (the kit's narrow
+    devices carry more current per width), which moved the class-AB X sink's threshold to 88 to 92 %
+    of MP2's rest current at -40 C (`make crossings`, before the core was drawn). Fix: every ratioed
+    pair of fvf_core drawn from equal fingers (0.5u units for MND/MNM and MNW/MNB), with the
+    schematic's ng following: threshold 55 to 61 %, peak 47 to 50 uA at every crossing.
+
 ## Bench faults met (not design failures; listed so that no figure from them is trusted)
 
 - ngspice does not substitute `{vg}` inside `.control`; `<` is not a comparison in `let` (use `lt`);
@@ -201,3 +239,17 @@ over each net's Cw lines).
   the power-down state (the same zero-current bias state) and EN rises at 0.5 us.
 - The noise bench first took the square root of `onoise_total`, which ngspice already gives in V rms, and
   printed 16.4 mV; checked on a 1 kOhm / 1 pF network (12.86 uV over 10 kHz to 10 MHz), then fixed.
+- The trial loop bench's operating point fell back to a transient one with +-400 uA of DC gate current
+  and no .nodeset on the gate (caught by the log check); its ac results were void. `pm` now sets
+  .nodeset on gate, fb and the servo.
+- ngspice's `meas ... when tph=-180` missed a sharp resonance whose phase turned more than 180 degrees
+  between two points of a 40-point-per-decade sweep (trial run, slow_hot, -200 uA): `pm` now finds the
+  gain margin on a fine sweep with unwrapped phase and refuses a sweep that turns more than 30 degrees
+  between points.
+- The pd bench's operating point fell back to a transient one at typ and slow with the bias reference
+  off and EN high (no defined state before the fail-safe): the reference now stays on until 1.1 us.
+- A B-source servo written `i = {1 - frz}*...` ran to 1e15 V: written `{frz} > 0.5 ? 0 : ...` now.
+- ngspice does not expand `$c.` inside `@` vectors in a `foreach`: those lines are written out.
+- signoff judged 0.005 mV as a figure lacking a unit prefix: `as_printed` lists such figures.
+- The wake bench stopped with "timestep too small" at 17.1 us (slow) when an ideal B-source switched
+  the second macro's VIN straight onto its gate: VIN now enters through 1 kOhm in every bench.
