@@ -1,5 +1,6 @@
-# pleat-drive: class-AB gate-drive buffer on IHP SG13G2 (sg13_hv MOS)
-# Run from the project's root. Tools: ngspice 45, xschem, signoff (see README.md).
+# ------------------------------------------------------------------------------
+# Makefile   pleat-drive: netlists, drawn core, benches, sign-off
+# ------------------------------------------------------------------------------
 
 CELLS   := bias_mirror fvf_core cm_inverter wake_precharge pd_clamp
 CONFIG  := signoff/pleat_drive.toml

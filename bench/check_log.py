@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Post-run check shared by the benches: the run's ngspice log must show a true operating point.
-
-ngspice falls back to a 'transient operating point' when its DC solution fails; that leaves
-latches and floating nodes wherever the transient start put them, so a bench that reached its
-start that way is void. Reads $SIGNOFF_DIR/run.log; prints op_ok = 1 or exits 1 with the reason.
-Usage: check_log.py [LOG]   (default: $SIGNOFF_DIR/run.log)
-"""
+# ------------------------------------------------------------------------------
+# check_log.py   A bench's ngspice log holds a true operating point
+# ------------------------------------------------------------------------------
+# A transient fallback of the operating point leaves nodes where the
+# transient start put them: such a run is void.
 import os
 import sys
 

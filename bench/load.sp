@@ -1,6 +1,6 @@
-* load: the gate capacitance of the load fixture (pass device and pad) at gate 1.2, 1.8 and 2.4 V
-* (finding R5: near 1.2 V the pass device's drain follows through RL and Cout and its Cgd counts more).
-* From the imaginary part of the gate current at 100 kHz; the pass device on its own supply as always.
+*------------------------------------------------------------------------------
+* load.sp   Gate capacitance of the load fixture at 1.2, 1.8, 2.4 V
+*------------------------------------------------------------------------------
 .include bench/load.spice
 vdd vdd 0 {vdd}
 vg1 g1 0 dc 1.2 ac 1

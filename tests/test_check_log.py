@@ -1,8 +1,6 @@
-"""Tests of bench/check_log.py, the benches' shared post-run log check.
-
-A log with a true operating point passes; a transient fallback, a stopped transient, an empty log,
-a missing log and a missing SIGNOFF_DIR fail with a non-zero exit and a reason.
-"""
+# ------------------------------------------------------------------------------
+# test_check_log.py   bench/check_log.py on good, failed and missing logs
+# ------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

@@ -1,44 +1,60 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from a signoff run's spec tables.
-
-Reads the [[spec]] rows of signoff/pleat_drive.toml (and the locked limits file it includes), the
-run's spec/values.csv (every value at every corner and condition) and spec/table.md (each row's
-status), and replaces the part of README.md between the markers
-    <!-- results:begin -->  and  <!-- results:end -->
-with one table: row, limit, value at typ, worst value and where, status.
-
-Usage: python3 tools/results_table.py [RUN_SPEC_DIR] [--check]
-  RUN_SPEC_DIR  default build/signoff/pleat_drive/spec (what `signoff run signoff/pleat_drive.toml` leaves)
-  --check       exit 1 if README.md differs from what would be written (nothing is written)
-Exits 2 with a message on a missing or unreadable input.
-"""
+# ------------------------------------------------------------------------------
+# results_table.py   README's results table from the sign-off runs
+# ------------------------------------------------------------------------------
 import csv
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "pleat_drive.toml"
 README = ROOT / "README.md"
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
+# configuration, its run's spec folder, the netlists its benches simulate
+RUNS = [
+    ("signoff/pleat_drive.toml", "build/signoff/pleat_drive/spec",
+     "fvf_core extracted, other cells schematic"),
+    ("signoff/fvf_core.toml", "build/signoff/fvf_core/spec",
+     "fvf_core drawn and extracted"),
+]
 
-def fail(msg):
-    print(f"results_table: {msg}", file=sys.stderr)
+
+def fail(message):
+    print(f"results_table: {message}", file=sys.stderr)
     sys.exit(2)
 
 
-def spec_rows():
-    rows = []
-    try:
-        top = tomllib.loads(CONFIG.read_text())
-        inc = tomllib.loads((ROOT / top["include"]).read_text())
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as e:
-        fail(f"cannot read the configuration: {e}")
-    for doc in (inc, top):
-        rows.extend(doc.get("spec", []))
-    return rows
+# ---- inputs ------------------------------------------------------------------
 
+def spec_rows(config):
+    try:
+        top = tomllib.loads((ROOT / config).read_text())
+        locked = tomllib.loads((ROOT / top["include"]).read_text())
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        fail(f"cannot read {config}: {error}")
+    return locked.get("spec", []) + top.get("spec", [])
+
+
+def run_tables(spec_dir):
+    values_csv, table_md = spec_dir / "values.csv", spec_dir / "table.md"
+    try:
+        with open(values_csv, newline="") as handle:
+            values = list(csv.DictReader(handle))
+        table = table_md.read_text().splitlines()
+    except OSError as error:
+        fail(f"cannot read the run's tables: {error}")
+    if not values or not {"row", "where", "value"} <= set(values[0]):
+        fail(f"{values_csv} has no rows or lacks the columns row, where, value")
+    status = {}
+    for line in table[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            status[cells[0]] = cells[7]
+    return values, status
+
+
+# ---- one table line a row ----------------------------------------------------
 
 def limit_text(row):
     unit = row.get("unit", "")
@@ -54,7 +70,6 @@ def limit_text(row):
 
 
 def worse(row, a, b):
-    """The worse of two values against the row's limit (the larger for a max, the smaller for a min)."""
     if "max" in row:
         return a if a[0] >= b[0] else b
     if "min" in row:
@@ -62,49 +77,42 @@ def worse(row, a, b):
     return a if abs(a[0]) >= abs(b[0]) else b
 
 
+def table_line(row, values, status, basis, where_from):
+    name, unit = row["name"], row.get("unit", "")
+    got = []
+    for value in values:
+        if value["row"] != name:
+            continue
+        try:
+            got.append((float(value["value"]), value["where"]))
+        except ValueError:
+            fail(f"{where_from}: row {name} at {value['where']} has no number: {value['value']!r}")
+    typical = [f"{v:.4g}" + (f" ({w.split(' ', 1)[1]})" if " " in w else "")
+               for v, w in got if w.split(" ")[0].rstrip(",") == "typ"]
+    if got:
+        worst_value, worst_where = got[0]
+        for other in got[1:]:
+            worst_value, worst_where = worse(row, (worst_value, worst_where), other)
+        worst = f"{worst_value:.4g} {unit} ({worst_where})".replace("  ", " ")
+    else:
+        worst = "not measured"
+    state = status.get(row.get("about", ""), "not in the run's table")
+    state = state.replace(" on the schematic", "")
+    return (f"| {name}: {row.get('about', '')} | {limit_text(row)} | {', '.join(typical) or '-'} "
+            f"| {worst} | {state} | {basis} |")
+
+
+# ---- README ------------------------------------------------------------------
+
 def main(argv):
     check = "--check" in argv
-    args = [a for a in argv[1:] if a != "--check"]
-    spec_dir = Path(args[0]) if args else ROOT / "build" / "signoff" / "pleat_drive" / "spec"
-    values_csv, table_md = spec_dir / "values.csv", spec_dir / "table.md"
-    try:
-        with open(values_csv, newline="") as f:
-            values = list(csv.DictReader(f))
-        table = table_md.read_text().splitlines()
-    except OSError as e:
-        fail(f"cannot read the run's tables: {e}")
-    if not values or not {"row", "where", "value"} <= set(values[0]):
-        fail(f"{values_csv} has no rows or lacks the columns row, where, value")
-
-    status = {}
-    for line in table[2:]:
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) == 8:
-            status[cells[0]] = cells[7]
-
-    out = ["| Row | Limit | Value at typ | Worst (where) | Status |", "|---|---|---|---|---|"]
-    for row in spec_rows():
-        name, unit = row["name"], row.get("unit", "")
-        got = []
-        for v in values:
-            if v["row"] != name:
-                continue
-            try:
-                got.append((float(v["value"]), v["where"]))
-            except ValueError:
-                fail(f"{values_csv}: row {name} at {v['where']} has no number: {v['value']!r}")
-        typ = [f"{val:.4g}" + (f" ({w.split(' ', 1)[1]})" if " " in w else "")
-               for val, w in got if w.split(" ")[0].rstrip(",") == "typ"]
-        if got:
-            wv, ww = got[0]
-            for g in got[1:]:
-                wv, ww = worse(row, (wv, ww), g)
-            worst = f"{wv:.4g} {unit} ({ww})".replace("  ", " ")
-        else:
-            worst = "not measured"
-        st = status.get(row.get("about", ""), "not in the run's table")
-        out.append(f"| {name}: {row.get('about', '')} | {limit_text(row)} | {', '.join(typ) or '-'} | {worst} | {st} |")
-    block = "\n".join(out)
+    lines = ["| Row | Limit | Value at typ | Worst (where) | Status | Netlists |",
+             "|---|---|---|---|---|---|"]
+    for config, spec_dir, basis in RUNS:
+        values, status = run_tables(ROOT / spec_dir)
+        for row in spec_rows(config):
+            lines.append(table_line(row, values, status, basis, spec_dir))
+    block = "\n".join(lines)
 
     text = README.read_text() if README.exists() else ""
     if BEGIN not in text or END not in text:
