@@ -9,11 +9,12 @@ Fig. 2b, folded for swing), ported from a split 2 V, 0.5 um design to one rail. 
 specification (binding rows, section 6; stretch rows, section 7); the design follows the pleat-drive
 architecture, with the changes listed in the design review table (Design review, changes to the plan).
 
-**Status: first cut, core drawn.** Every binding row is met at every corner on the schematic with
-the kit's estimated wire loads (the table below). The follower core fvf_core is now drawn
-(`layout/fvf_core.tcl`, DRC and LVS clean) and every bench simulates its extracted netlist; the table
-is refreshed by the next whole run. The model and the datasheet are not built yet, so the sign-off
-ends SIGNOFF OPEN (see `signoff/pending`). Only SIGNOFF PASS is signed off.
+**Status: corners, mismatch and the drawn core.** Every binding row and every project row is met at
+every corner with the follower core fvf_core drawn (`layout/fvf_core.tcl`, DRC and LVS clean) and its
+extracted netlist in every bench; the other four cells are simulated from their schematics. The
+mismatch rows hold in all 30 samples. The Python model and the datasheet are not built yet, so the
+main sign-off ends SIGNOFF OPEN (see `signoff/pending`); the drawn core's own sign-off ends SIGNOFF
+PASS. Only SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -21,16 +22,17 @@ ends SIGNOFF OPEN (see `signoff/pending`). Only SIGNOFF PASS is signed off.
             EN  IBIAS                                                  VDD
              |    |                                                     |
       +------v----v------+ VBN VCN VBP   +------------------------------+-----------+
-      |   bias_mirror    |-------------->|                fvf_core                  |
+      |   bias_mirror    |-------------->|            fvf_core (drawn)              |
       | IBIAS switch (R8)|-- ENB --+     | MP2 follower: gate VIN, source FB -> X   |
-      | start-up (R6)    |         |     | X sink (+ rising-edge boost, R1), X clamp|
-      +------------------+         |     | MNF fold X -> ZDRV;  IF source -> Y      |
-      +------------------+   Y     |     | MP1 (gate Y) sources, MN1 (gate ZDRV)    |
-      |   cm_inverter    |<--------|---->| sinks; Cc from CB into X (cascode comp.) |
-      | floating class-AB|  ZDRV   |     +---+-------------+--------------+---------+
-      | pair Y<->ZDRV,   |<--------|-------->+ Y      CB   |         GATE |  FB
-      | clamps (R2, R3)  |         |     +----------------+              |   |
-      +------------------+         +---->| wake_precharge |              |   |
+      | start-up (R6)    |-- ENQ --|--+  | MP2S replica -> class-AB X sink (F1)     |
+      | bias present (F4)|         |  |  | X sink, X clamp; MNF fold X -> ZDRV      |
+      +------------------+         |  |  | IF source -> Y; MP1 (gate Y) sources,    |
+      +------------------+   Y     |  |  | MN1 (gate ZDRV) sinks; Cc from CB into X |
+      |   cm_inverter    |<--------|--|->|                                          |
+      | floating class-AB|  ZDRV   |  |  +---+-------------+--------------+---------+
+      | pair Y<->ZDRV,   |<--------|--|----->+ Y      CB   |         GATE |  FB
+      | clamps (R2, R3)  |         |  |  +----------------+              |   |
+      +------------------+         +--+->| wake_precharge |              |   |
                                    |     | CB<->GATE, park|              |   |
                                    |     +----------------+              |   |
                                    |     +----------------+              |   |
@@ -42,9 +44,12 @@ ends SIGNOFF OPEN (see `signoff/pending`). Only SIGNOFF PASS is signed off.
 ## Results
 
 The table below is written by `python3 tools/results_table.py` from the spec tables
-(`build/signoff/pleat_drive/spec/table.md` and `values.csv`) of the run
-`signoff run signoff/pleat_drive.toml` (all four corners: typ, slow, slow_hot, fast; schematic with
-estimated wire loads; shift_error over 50 mismatch samples at typ). Rerun both to refresh it.
+(`spec/table.md` and `spec/values.csv` under `build/signoff/`) of the CI run `make test`, that is
+`signoff run signoff/fvf_core.toml` and `signoff run signoff/pleat_drive.toml`: all four corners
+(typ, slow, slow_hot, fast), both gate levels where a row sets them, mismatch rows over 30 samples and
+shift_error over 50 samples at typ. The last column says which netlists the row's benches simulated:
+in the main configuration fvf_core is extracted from its layout and the other four cells come from
+their schematics. Rerun both sign-offs and the script to refresh it.
 
 <!-- results:begin -->
 | Row | Limit | Value at typ | Worst (where) | Status |
@@ -108,11 +113,11 @@ Tools:
 
 | what | where |
 |---|---|
-| leaf cells (xschem schematics and symbols) | `xschem/bias_mirror`, `fvf_core`, `cm_inverter`, `wake_precharge`, `pd_clamp` (`.sch`, `.sym`); `xschem/xschemrc` |
+| leaf cells (xschem schematics and symbols) | `xschem/bias_mirror`, `fvf_core`, `cm_inverter`, `wake_precharge`, `pd_clamp` (`.sch`, `.sym`); `xschem/xschemrc`. The first placement of bias_mirror, cm_inverter, wake_precharge and pd_clamp was written by throwaway scripts of the first cut (not kept) and has been edited by hand since; fvf_core.sch was rewritten by hand in this issue |
 | top level (hand-written SPICE), nominal level shift | `netlist/pleat_drive.spice` |
 | drawn core (Magic script), its picture | `layout/fvf_core.tcl`; `tools/layout_png.py`, `doc/img/fvf_core_layout.png` |
 | latch-up and wide-line spacing measure of the drawn core | `tools/core_rules.py` (tested in `tests/test_core_rules.py`) |
-| benches (plain ngspice decks), load fixture, servo | `bench/*.sp`, `bench/load.spice`, `bench/servo.spice`; cell checks in `bench/cells/` |
+| benches (plain ngspice decks), load and enable fixtures, servo | `bench/*.sp`, `bench/load.spice`, `bench/servo.spice`; the core's own bench `bench/core.sp`; cell checks in `bench/cells/` |
 | sign-off configuration, locked limits, open items | `signoff/pleat_drive.toml`, `signoff/pleat_drive.limits.toml`, `signoff/pending` |
 | the drawn core's sign-off (drc, lvs, pex, area) | `signoff/fvf_core.toml`, `signoff/fvf_core.limits.toml` (locked) |
 | planted faults (deliberate test bugs) | `tests/faults/*.patch` |
