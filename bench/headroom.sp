@@ -19,10 +19,12 @@ xib    ibias  0      pleat_ibias
 xsv    vsv    gate   pleat_servo vg={vg}
 rin    vsv    vin    1k
 .nodeset v(xsv.nsv)={vg-1.0}
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 
 * Replicas: one kit device per key device, its terminals copied from
 * the macro's nets, so the model's own VDSsat holds for the drawn core
 * too (its extracted devices are renumbered and cannot be probed).
+vref   vgref  0      {vg}
 ecx    cx     0      xdut.xcore.x     0  1
 ecy    cy     0      xdut.y           0  1
 ecz    cz     0      xdut.zdrv        0  1
@@ -68,6 +70,14 @@ echo "margin_mp1_mv = $&m_mp1"
 echo "margin_mn1_mv = $&m_mn1"
 echo "margin_mpc_mv = $&m_mpc"
 echo "margin_mnc_mv = $&m_mnc"
-echo "worst_margin_mv = $&worst_margin_mv"
+let level_err_mv = 1e3*(v(gate) - v(vgref))
+echo "level_err_mv = $&level_err_mv"
+
+* The margins count only at the intended level.
+if abs(level_err_mv) gt 5
+  echo "headroom: operating point $&level_err_mv mV off the level"
+else
+  echo "worst_margin_mv = $&worst_margin_mv"
+end
 .endc
 .end

@@ -18,16 +18,27 @@ xib    ibias  0      pleat_ibias
 * servo sets VIN in the operating point; input through 1 kOhm
 xsv    vsv    gate   pleat_servo vg=1.8
 .nodeset v(xsv.nsv)=0.8
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 vac    vsv2   vsv    dc 0  ac 1
 rin    vsv2   vin    1k
 
 .control
 set num_threads=1
+
+* operating point at 1.8 V, else the run is void
+op
+let level_err_mv = 1e3*(v(gate) - 1.8)
+echo "level_err_mv = $&level_err_mv"
+
 noise v(gate) vac dec 40 10k 10meg 0
 setplot noise2
 
 * onoise_total is already in V rms
 let vn_uvrms = onoise_total*1e6
-echo "vn_uvrms = $&vn_uvrms"
+if abs(op1.level_err_mv) gt 5
+  echo "noise: operating point $&op1.level_err_mv mV off 1.8 V"
+else
+  echo "vn_uvrms = $&vn_uvrms"
+end
 .endc
 .end

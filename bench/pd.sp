@@ -19,6 +19,7 @@ xld    gate   fb     vddm  0  pleat_load
 xsv    vsv    gate   pleat_servo vg=1.8
 rin    vsv    vin    1k
 .nodeset v(xsv.nsv)=0.8
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 
 * bias current on while enabled, off from 1.1 us: the reference
 * stops and its mirror's gate is pulled to VSS

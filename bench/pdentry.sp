@@ -22,6 +22,7 @@ xib    ibias  0      pleat_ibias
 xsv    vsv    gate   pleat_servo vg={vg}
 rin    vsv    vin    1k
 .nodeset v(xsv.nsv)={vg-1.0}
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 
 .save v(gate) i(vmac) v(vddm) v(xdut.y) v(xdut.zdrv) v(xdut.xcore.x) v(xdut.cb)
 

@@ -27,12 +27,22 @@ iprobe 0      fb     dc 0  ac 0
 * a pole near 0.16 Hz in the ac runs
 xsv    vsv    gate   pleat_servo vg={vg}
 rin    vsv    vin    1k
-.nodeset v(xsv.nsv)={vg-1.0} v(gate)={vg} v(fb)={vg}
+.nodeset v(xsv.nsv)={vg-1.0} v(gate)={vg} v(fb)={vg} v(vin)={vg-1.0}
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 
-.save v(fb) i(vprobe) v(gate)
+* level check
+vref   vgref  0      {vg}
+
+.save v(fb) i(vprobe) v(gate) v(vgref)
 
 .control
 set num_threads=1
+
+* operating point at the level: a solution elsewhere (servo run
+* away) voids the run
+op
+let level_err_mv = 1e3*(v(gate) - v(vgref))
+echo "level_err_mv = $&level_err_mv"
 
 * coarse sweep: the crossover's neighbourhood
 ac dec 40 100 1g
@@ -91,17 +101,21 @@ else
 end
 let f180_mhz = f180/1e6
 
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
+* The margins stand only on the gate's level and on a sweep fine
+* enough to follow the phase.
 echo "dc_gain_db = $&dc_gain_db"
 echo "f180_mhz = $&f180_mhz"
 echo "phase_step_max_deg = $&step_max_deg"
-
-* The margin stands only on a sweep fine enough to follow the phase.
+if abs(op1.level_err_mv) gt 5
+  echo "pm: operating point $&op1.level_err_mv mV off the level"
+else
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
 if step_max_deg gt 30
   echo "pm: the phase turns by $&step_max_deg deg between two points"
 else
   echo "gm_db = $&gm_db"
+end
 end
 .endc
 .end

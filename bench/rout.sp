@@ -24,6 +24,7 @@ iforce 0      gate   dc 0
 * input through 1 kOhm, from the servo or frozen
 xsv    vsv    gate   pleat_servo vg={vg}
 .nodeset v(xsv.nsv)={vg-1.0}
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 bvin   vs     0      v = {frz} > 0.5 ? {vfix} : v(vsv)
 rin    vs     vin    1k
 

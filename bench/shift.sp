@@ -19,6 +19,7 @@ xib    ibias  0      pleat_ibias
 xsv    vsv    gate   pleat_servo vg=1.8
 rin    vsv    vin    1k
 .nodeset v(xsv.nsv)=0.8
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 
 * nominal shift (netlist/pleat_drive.spice), untrimmed
 vnom   vnom   0      {pleat_vshift}

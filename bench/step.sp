@@ -27,6 +27,7 @@ xib   ibias 0     pleat_ibias
 bgsv  gsv   0     v = {mode} > 0.5 ? {vgt} : v(gate)
 xsv   vsv   gsv   pleat_servo vg={vgt}
 .nodeset v(xsv.nsv)={vgt-1.0}
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 
 * edges: rise 2 us, fall 5 us, rise 150 ns after that fall,
 * fall 150 ns after that rise

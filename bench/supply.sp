@@ -21,7 +21,7 @@ xib1   ib1    0      pleat_ibias
 * macro 1's servo through 1 kOhm, acting in each operating point
 xsv1   vsv1   gate1  pleat_servo vg={vg}
 rin1   vsv1   vin1   1k
-.nodeset v(xsv1.nsv)={vg-1.0}
+.nodeset v(xsv1.nsv)={vg-1.0} v(xdut1.xcore.w)=0.1 v(xdut1.xcore.x)=0.37
 
 * macro 2: EN high in the first operating point; then low, rising at 0.5 us
 vdd2   vdd2   0      {vdd}
@@ -34,7 +34,7 @@ xib2   ib2    0      pleat_ibias
 * macro 2's own servo, idle once its input is frozen
 bgsv2  gsv2   0      v = {frz} > 0.5 ? {vg} : v(gate2)
 xsv2   vsv2   gsv2   pleat_servo vg={vg}
-.nodeset v(xsv2.nsv)={vg-1.0}
+.nodeset v(xsv2.nsv)={vg-1.0} v(xdut2.xcore.w)=0.1 v(xdut2.xcore.x)=0.37
 bvin2  vs2    0      v = {frz} > 0.5 ? {vfix2} : v(vsv2)
 rin2   vs2    vin2   1k
 

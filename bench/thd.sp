@@ -19,6 +19,7 @@ xib    ibias  0      pleat_ibias
 * 0.5 V sine on top, through 1 kOhm
 xsv    vsv    gate   pleat_servo vg=1.8
 .nodeset v(xsv.nsv)=0.8
++        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 vsin   vsv2   vsv    dc 0  sin(0 0.5 10k)
 rin    vsv2   vin    1k
 

@@ -25,7 +25,7 @@ xlda   gatea  fba    vdd  0  pleat_load
 xiba   iba    0      pleat_ibias
 xsva   vsva   gatea  pleat_servo vg={vg}
 rina   vsva   vina   1k
-.nodeset v(xsva.nsv)={vg-1.0}
+.nodeset v(xsva.nsv)={vg-1.0} v(xa.xcore.w)=0.1 v(xa.xcore.x)=0.37
 
 * S
 xs     vdd    0      ens  ibs  vins  gates  fbs  pleat_drive
@@ -33,7 +33,7 @@ xlds   gates  fbs    vdd  0  pleat_load
 xibs   ibs    0      pleat_ibias
 xsvs   vsvs   gates  pleat_servo vg={3.6-vg}
 rins   vsvs   vins   1k
-.nodeset v(xsvs.nsv)={2.6-vg}
+.nodeset v(xsvs.nsv)={2.6-vg} v(xs.xcore.w)=0.1 v(xs.xcore.x)=0.37
 
 * B
 bvinb  vsvb   0      v = (time < 17.1u) ? v(vsvs) : v(vsva)
