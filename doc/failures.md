@@ -253,3 +253,8 @@ Figures from trial decks at typ unless noted.
 - signoff judged 0.005 mV as a figure lacking a unit prefix: `as_printed` lists such figures.
 - The wake bench stopped with "timestep too small" at 17.1 us (slow) when an ideal B-source switched
   the second macro's VIN straight onto its gate: VIN now enters through 1 kOhm in every bench.
+- The loop, headroom, kick and noise benches could settle on a false operating point: at slow_hot with
+  400 uA sourced and the gate at 2.0 V the servo ran away (VIN 1.6 MV, gate 0.41 V, the class-AB X
+  sink on), no transient fallback was logged, and `pm` printed a crossover of 58 MHz with 1 deg of
+  phase margin (trial run with estimated loads on Y and ZDRV). These benches now set .nodeset on the
+  core's nodes W and X and withhold their figures when the gate is more than 5 mV off its level.
