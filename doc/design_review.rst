@@ -192,8 +192,37 @@ The table below lists the findings in the order the reviews made them.
 3 Changes to the plan
 =====================
 
-The plan (architecture, revision 3) changes as follows; each change is also written beside the
-devices concerned in the cell's schematic.
+The plan (architecture, revision 3) changed twice; each change is also written beside the devices
+concerned in the cell's schematic.
+
+3.1 First cut
+-------------
+
+The first cut changed the plan's cells and ports as follows.
+
+- **cm_inverter takes Y instead of ISNS** (ports VDD VSS VBN VBP ENB Y ZDRV). A current comparison
+  (ISNS against a reference into a diode that MN1 mirrors) either limits MN1's peak current to the
+  mirror ratio times the reference, or leaves the diode at nA at rest with ZDRV's pole below the
+  crossover (R2; Design failures, item 2). The cell is a floating class-AB pair between Y and ZDRV
+  with translinear replicas that set MP1's and MN1's rest currents, plus the excursion limits of Y
+  and ZDRV (R3).
+- **fvf_core ports: VDD VSS VIN FB GATE Y ZDRV CB VBN VCN VBP.** ISNS and the sense replica MP1S
+  are gone; VCP is gone because the IF source is not cascoded (R4 at fast); Y and ZDRV are both
+  ports because the fold's current closes through cm_inverter.
+- **Compensation from the gate side CB into the fold node X** (cascode compensation), not Miller
+  from Y with a nulling resistor: the Miller charge through Y at class-A current pinned the gate at
+  a rail after each step (R1; Design failures, item 1). The X clamp (MXC, with a foot that opens in
+  power-down) stops the falling edge's undershoot.
+- **wake_precharge (ports VDD VSS EN ENB GATE Y CB)** ties CB to GATE while enabled and, in
+  power-down, parks CB and Y at VDD rather than holding CB near the gate level: the wake starts from
+  one state whatever came before, and X's class-AB current restores Cc's charge during the slew
+  (R3, case 2).
+- **bias_mirror has no VCP line**: nothing uses it.
+
+3.2 This redesign
+-----------------
+
+The redesign of corners, mismatch and the drawn core changed the plan as follows.
 
 - **Class-AB X sink (F1).** fvf_core drops the input-edge boost (CB0, RB, MNB on VBNX). A replica of
   the follower, MP2S (MP2/6, same gate and source), feeds a diode MND; MNM (2.5 x MND) holds node W
