@@ -23,16 +23,16 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -1620 -900 -1660 -900 {lab=EN}
-C {lab_pin.sym} -1660 -900 0 0 {name=r1 sig_type=std_logic lab=EN}
+N -1620 -900 -1660 -900 {lab=ENI}
+C {lab_pin.sym} -1660 -900 0 0 {name=r1 sig_type=std_logic lab=ENI}
 N -1580 -930 -1580 -960 {lab=VDD}
 C {lab_pin.sym} -1580 -960 0 1 {name=r2 sig_type=std_logic lab=VDD}
 N -1580 -870 -1580 -840 {lab=ENR}
 C {lab_pin.sym} -1580 -840 0 1 {name=r3 sig_type=std_logic lab=ENR}
 N -1580 -900 -1540 -900 {lab=VDD}
 C {lab_pin.sym} -1540 -900 0 1 {name=r4 sig_type=std_logic lab=VDD}
-T {Raw EN, inverted, for the pin switch only:
-MSW must close at EN, before the bias is known.} -1490 -950 0 0 0.2 0.2 {}
+T {ENI inverted, for the pin switch only:
+MSW must close at ENI, before the bias is known.} -1490 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1600 -500 0 0 {name=MNR
 l=0.5u
 w=1u
@@ -41,8 +41,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -1620 -500 -1660 -500 {lab=EN}
-C {lab_pin.sym} -1660 -500 0 0 {name=r5 sig_type=std_logic lab=EN}
+N -1620 -500 -1660 -500 {lab=ENI}
+C {lab_pin.sym} -1660 -500 0 0 {name=r5 sig_type=std_logic lab=ENI}
 N -1580 -530 -1580 -560 {lab=ENR}
 C {lab_pin.sym} -1580 -560 0 1 {name=r6 sig_type=std_logic lab=ENR}
 N -1580 -470 -1580 -440 {lab=VSS}
@@ -58,15 +58,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -1620 -100 -1660 -100 {lab=EN}
-C {lab_pin.sym} -1660 -100 0 0 {name=r9 sig_type=std_logic lab=EN}
+N -1620 -100 -1660 -100 {lab=ENI}
+C {lab_pin.sym} -1660 -100 0 0 {name=r9 sig_type=std_logic lab=ENI}
 N -1580 -130 -1580 -160 {lab=VDD}
 C {lab_pin.sym} -1580 -160 0 1 {name=r10 sig_type=std_logic lab=VDD}
 N -1580 -70 -1580 -40 {lab=ENO}
 C {lab_pin.sym} -1580 -40 0 1 {name=r11 sig_type=std_logic lab=ENO}
 N -1580 -100 -1540 -100 {lab=VDD}
 C {lab_pin.sym} -1540 -100 0 1 {name=r12 sig_type=std_logic lab=VDD}
-T {NAND of EN and BOK: EN falling acts at once,
+T {NAND of ENI and BOK: ENI falling acts at once,
 so power-down entry keeps its order (R9).} -1490 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1600 300 0 0 {name=MAP2
 l=0.5u
@@ -93,8 +93,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -1620 700 -1660 700 {lab=EN}
-C {lab_pin.sym} -1660 700 0 0 {name=r17 sig_type=std_logic lab=EN}
+N -1620 700 -1660 700 {lab=ENI}
+C {lab_pin.sym} -1660 700 0 0 {name=r17 sig_type=std_logic lab=ENI}
 N -1580 670 -1580 640 {lab=ENO}
 C {lab_pin.sym} -1580 640 0 1 {name=r18 sig_type=std_logic lab=ENO}
 N -1580 730 -1580 760 {lab=NA}
@@ -237,15 +237,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N -20 -100 -60 -100 {lab=EN}
-C {lab_pin.sym} -60 -100 0 0 {name=l71 sig_type=std_logic lab=EN}
+N -20 -100 -60 -100 {lab=ENI}
+C {lab_pin.sym} -60 -100 0 0 {name=l71 sig_type=std_logic lab=ENI}
 N 20 -130 20 -160 {lab=VDD}
 C {lab_pin.sym} 20 -160 0 1 {name=l73 sig_type=std_logic lab=VDD}
 N 20 -70 20 -40 {lab=VBP}
 C {lab_pin.sym} 20 -40 0 1 {name=l75 sig_type=std_logic lab=VBP}
 N 20 -100 60 -100 {lab=VDD}
 C {lab_pin.sym} 60 -100 0 1 {name=l77 sig_type=std_logic lab=VDD}
-T {Parks VBP at VDD in power-down. Gate on EN,
+T {Parks VBP at VDD in power-down. Gate on ENI,
 not ENQ: a park that fed MLS would starve the
 detection and give a second operating point.} 110 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPN
@@ -382,8 +382,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1580 -900 1540 -900 {lab=EN}
-C {lab_pin.sym} 1540 -900 0 0 {name=d1 sig_type=std_logic lab=EN}
+N 1580 -900 1540 -900 {lab=ENI}
+C {lab_pin.sym} 1540 -900 0 0 {name=d1 sig_type=std_logic lab=ENI}
 N 1620 -930 1620 -960 {lab=VDD}
 C {lab_pin.sym} 1620 -960 0 1 {name=d2 sig_type=std_logic lab=VDD}
 N 1620 -870 1620 -840 {lab=VBPI}
@@ -455,8 +455,8 @@ pull-down's current (~0.35 uA at typ), the
 detection's whole cost.} 1710 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1640 750 0 0 {name=CBD
 model=cap_cmim
-w=9u
-l=9u
+w=6.3u
+l=6.3u
 m=1
 spiceprefix=X
 }
@@ -464,10 +464,9 @@ N 1640 720 1640 690 {lab=BOK}
 C {lab_pin.sym} 1640 690 0 1 {name=d17 sig_type=std_logic lab=BOK}
 N 1640 780 1640 810 {lab=VSS}
 C {lab_pin.sym} 1640 810 0 1 {name=d18 sig_type=std_logic lab=VSS}
-T {0.12 pF deglitch: a pin left low draws a
-charge through MP0 at EN as if bias were on.
-Rides out 70 fF of pin load at every corner
-(100 fF but at fast); costs ~30 ns of wake.} 1710 700 0 0 0.2 0.2 {}
+T {0.06 pF deglitch: holds BOK through the first
+ns of MSW's edge, before MNSK has the pin's
+charge in hand (the pin's load is MNSK's job).} 1710 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -900 0 0 {name=MNW1
 l=60u
 w=0.3u
@@ -678,3 +677,332 @@ T {CFN  VBN noise filter, ~2 pF
 the X sink copies VBN 5.5 times:
 gate noise 313 -> 244 uVrms (typ),
 wake +0.1 us} 500 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -900 0 0 {name=MPE1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3280 -900 3240 -900 {lab=EN}
+C {lab_pin.sym} 3240 -900 0 0 {name=g_MPE1 sig_type=std_logic lab=EN}
+N 3320 -930 3320 -960 {lab=VDD}
+C {lab_pin.sym} 3320 -960 0 1 {name=t_MPE1 sig_type=std_logic lab=VDD}
+N 3320 -870 3320 -840 {lab=EA}
+C {lab_pin.sym} 3320 -840 0 1 {name=u_MPE1 sig_type=std_logic lab=EA}
+N 3320 -900 3360 -900 {lab=VDD}
+C {lab_pin.sym} 3360 -900 0 1 {name=b_MPE1 sig_type=std_logic lab=VDD}
+T {Schmitt on the EN pin (G2): switches at
+~0.67 and ~0.33 VDD. L = 1u: ~0.6 uA at
+most with EN 0.6 V from a rail (fast).} 3410 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -500 0 0 {name=MPE2
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3280 -500 3240 -500 {lab=EN}
+C {lab_pin.sym} 3240 -500 0 0 {name=g_MPE2 sig_type=std_logic lab=EN}
+N 3320 -530 3320 -560 {lab=EA}
+C {lab_pin.sym} 3320 -560 0 1 {name=t_MPE2 sig_type=std_logic lab=EA}
+N 3320 -470 3320 -440 {lab=ENS}
+C {lab_pin.sym} 3320 -440 0 1 {name=u_MPE2 sig_type=std_logic lab=ENS}
+N 3320 -500 3360 -500 {lab=VDD}
+C {lab_pin.sym} 3360 -500 0 1 {name=b_MPE2 sig_type=std_logic lab=VDD}
+T {As MPE1.} 3410 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -100 0 0 {name=MPEF
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3280 -100 3240 -100 {lab=ENS}
+C {lab_pin.sym} 3240 -100 0 0 {name=g_MPEF sig_type=std_logic lab=ENS}
+N 3320 -130 3320 -160 {lab=EA}
+C {lab_pin.sym} 3320 -160 0 1 {name=t_MPEF sig_type=std_logic lab=EA}
+N 3320 -70 3320 -40 {lab=VSS}
+C {lab_pin.sym} 3320 -40 0 1 {name=u_MPEF sig_type=std_logic lab=VSS}
+N 3320 -100 3360 -100 {lab=VDD}
+C {lab_pin.sym} 3360 -100 0 1 {name=b_MPEF sig_type=std_logic lab=VDD}
+T {Feedback: lowers the falling threshold.} 3410 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 300 0 0 {name=MNE1
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 3280 300 3240 300 {lab=EN}
+C {lab_pin.sym} 3240 300 0 0 {name=g_MNE1 sig_type=std_logic lab=EN}
+N 3320 270 3320 240 {lab=EB}
+C {lab_pin.sym} 3320 240 0 1 {name=t_MNE1 sig_type=std_logic lab=EB}
+N 3320 330 3320 360 {lab=VSS}
+C {lab_pin.sym} 3320 360 0 1 {name=u_MNE1 sig_type=std_logic lab=VSS}
+N 3320 300 3360 300 {lab=VSS}
+C {lab_pin.sym} 3360 300 0 1 {name=b_MNE1 sig_type=std_logic lab=VSS}
+T {As MPE1.} 3410 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 700 0 0 {name=MNE2
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 3280 700 3240 700 {lab=EN}
+C {lab_pin.sym} 3240 700 0 0 {name=g_MNE2 sig_type=std_logic lab=EN}
+N 3320 670 3320 640 {lab=ENS}
+C {lab_pin.sym} 3320 640 0 1 {name=t_MNE2 sig_type=std_logic lab=ENS}
+N 3320 730 3320 760 {lab=EB}
+C {lab_pin.sym} 3320 760 0 1 {name=u_MNE2 sig_type=std_logic lab=EB}
+N 3320 700 3360 700 {lab=VSS}
+C {lab_pin.sym} 3360 700 0 1 {name=b_MNE2 sig_type=std_logic lab=VSS}
+T {As MPE1.} 3410 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1100 0 0 {name=MNEF
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 3280 1100 3240 1100 {lab=ENS}
+C {lab_pin.sym} 3240 1100 0 0 {name=g_MNEF sig_type=std_logic lab=ENS}
+N 3320 1070 3320 1040 {lab=VDD}
+C {lab_pin.sym} 3320 1040 0 1 {name=t_MNEF sig_type=std_logic lab=VDD}
+N 3320 1130 3320 1160 {lab=EB}
+C {lab_pin.sym} 3320 1160 0 1 {name=u_MNEF sig_type=std_logic lab=EB}
+N 3320 1100 3360 1100 {lab=VSS}
+C {lab_pin.sym} 3360 1100 0 1 {name=b_MNEF sig_type=std_logic lab=VSS}
+T {Feedback: raises the rising threshold.} 3410 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1500 0 0 {name=MPE3
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3280 1500 3240 1500 {lab=ENS}
+C {lab_pin.sym} 3240 1500 0 0 {name=g_MPE3 sig_type=std_logic lab=ENS}
+N 3320 1470 3320 1440 {lab=VDD}
+C {lab_pin.sym} 3320 1440 0 1 {name=t_MPE3 sig_type=std_logic lab=VDD}
+N 3320 1530 3320 1560 {lab=ENSB}
+C {lab_pin.sym} 3320 1560 0 1 {name=u_MPE3 sig_type=std_logic lab=ENSB}
+N 3320 1500 3360 1500 {lab=VDD}
+C {lab_pin.sym} 3360 1500 0 1 {name=b_MPE3 sig_type=std_logic lab=VDD}
+T {ENSB, the clean EN for MNED.} 3410 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1900 0 0 {name=MNE3
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 3280 1900 3240 1900 {lab=ENS}
+C {lab_pin.sym} 3240 1900 0 0 {name=g_MNE3 sig_type=std_logic lab=ENS}
+N 3320 1870 3320 1840 {lab=ENSB}
+C {lab_pin.sym} 3320 1840 0 1 {name=t_MNE3 sig_type=std_logic lab=ENSB}
+N 3320 1930 3320 1960 {lab=VSS}
+C {lab_pin.sym} 3320 1960 0 1 {name=u_MNE3 sig_type=std_logic lab=VSS}
+N 3320 1900 3360 1900 {lab=VSS}
+C {lab_pin.sym} 3360 1900 0 1 {name=b_MNE3 sig_type=std_logic lab=VSS}
+T {As MPE3.} 3410 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4100 -900 0 0 {name=RF
+w=0.5e-6
+l=135e-6
+model=rhigh
+body=VSS
+b=0
+m=1
+spiceprefix=X
+}
+N 4100 -930 4100 -960 {lab=ENS}
+C {lab_pin.sym} 4100 -960 0 1 {name=t_RF sig_type=std_logic lab=ENS}
+N 4100 -870 4100 -840 {lab=ENF}
+C {lab_pin.sym} 4100 -840 0 1 {name=u_RF sig_type=std_logic lab=ENF}
+T {Low-pass 400 kOhm x 0.15 pF (G3): EN falling
+reaches ENI after ~60 ns; a 20 ns glitch low
+lifts ENF to ~0.3 VDD, below MPG's threshold.} 4170 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4100 -500 0 0 {name=CF
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X
+}
+N 4100 -530 4100 -560 {lab=ENF}
+C {lab_pin.sym} 4100 -560 0 1 {name=t_CF sig_type=std_logic lab=ENF}
+N 4100 -470 4100 -440 {lab=VSS}
+C {lab_pin.sym} 4100 -440 0 1 {name=u_CF sig_type=std_logic lab=VSS}
+T {As RF.} 4170 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 -100 0 0 {name=MNED
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4080 -100 4040 -100 {lab=ENSB}
+C {lab_pin.sym} 4040 -100 0 0 {name=g_MNED sig_type=std_logic lab=ENSB}
+N 4120 -130 4120 -160 {lab=ENF}
+C {lab_pin.sym} 4120 -160 0 1 {name=t_MNED sig_type=std_logic lab=ENF}
+N 4120 -70 4120 -40 {lab=VSS}
+C {lab_pin.sym} 4120 -40 0 1 {name=u_MNED sig_type=std_logic lab=VSS}
+N 4120 -100 4160 -100 {lab=VSS}
+C {lab_pin.sym} 4160 -100 0 1 {name=b_MNED sig_type=std_logic lab=VSS}
+T {Empties CF at EN rising: wake is not
+delayed, the glitch filter is one-sided.} 4210 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4900 -900 0 0 {name=CRS
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X
+}
+N 4900 -930 4900 -960 {lab=IBIAS}
+C {lab_pin.sym} 4900 -960 0 1 {name=t_CRS sig_type=std_logic lab=IBIAS}
+N 4900 -870 4900 -840 {lab=S}
+C {lab_pin.sym} 4900 -840 0 1 {name=u_CRS sig_type=std_logic lab=S}
+T {Pin replica (G1), 0.15 pF: S takes the pin's
+dV/dt, and MNSK sinks 12 x 0.15 pF x dV/dt
+from BOK, 1.8 times the charge current of
+a 1 pF pin through MP0: a pin being charged
+(EN edge, VDD ramp) never reads as bias.
+S on the bottom plate: the kit's model puts
+55 mOhm in series with the top plate, and on
+S, which can float, that left the operating
+point unsolved (supply bench).} 4970 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4900 -500 0 0 {name=CKS
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X
+}
+N 4900 -530 4900 -560 {lab=ENI}
+C {lab_pin.sym} 4900 -560 0 1 {name=t_CKS sig_type=std_logic lab=ENI}
+N 4900 -470 4900 -440 {lab=S}
+C {lab_pin.sym} 4900 -440 0 1 {name=u_CKS sig_type=std_logic lab=S}
+T {0.1 pF kick: lifts S to ~1 V at ENI, so MNSK
+sinks from the first ns of MSW's edge, when
+the pin has not moved yet and MP0 already
+pulls VBPI down.} 4970 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -100 0 0 {name=MNSD
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4880 -100 4840 -100 {lab=S}
+C {lab_pin.sym} 4840 -100 0 0 {name=g_MNSD sig_type=std_logic lab=S}
+N 4920 -130 4920 -160 {lab=S}
+C {lab_pin.sym} 4920 -160 0 1 {name=t_MNSD sig_type=std_logic lab=S}
+N 4920 -70 4920 -40 {lab=VSS}
+C {lab_pin.sym} 4920 -40 0 1 {name=u_MNSD sig_type=std_logic lab=VSS}
+N 4920 -100 4960 -100 {lab=VSS}
+C {lab_pin.sym} 4960 -100 0 1 {name=b_MNSD sig_type=std_logic lab=VSS}
+T {Replica diode, 2u/1u: S settles
+in ~50 ns after its kick.} 5010 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 300 0 0 {name=MNSK
+l=1u
+w=24u
+ng=12
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4880 300 4840 300 {lab=S}
+C {lab_pin.sym} 4840 300 0 0 {name=g_MNSK sig_type=std_logic lab=S}
+N 4920 270 4920 240 {lab=BOK}
+C {lab_pin.sym} 4920 240 0 1 {name=t_MNSK sig_type=std_logic lab=BOK}
+N 4920 330 4920 360 {lab=VSS}
+C {lab_pin.sym} 4920 360 0 1 {name=u_MNSK sig_type=std_logic lab=VSS}
+N 4920 300 4960 300 {lab=VSS}
+C {lab_pin.sym} 4960 300 0 1 {name=b_MNSK sig_type=std_logic lab=VSS}
+T {Mirror, 12 x MNSD, in fingers of
+MNSD's width.} 5010 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 700 0 0 {name=MNSZ
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4880 700 4840 700 {lab=ENS}
+C {lab_pin.sym} 4840 700 0 0 {name=g_MNSZ sig_type=std_logic lab=ENS}
+N 4920 670 4920 640 {lab=S}
+C {lab_pin.sym} 4920 640 0 1 {name=t_MNSZ sig_type=std_logic lab=S}
+N 4920 730 4920 760 {lab=VSS}
+C {lab_pin.sym} 4920 760 0 1 {name=u_MNSZ sig_type=std_logic lab=VSS}
+N 4920 700 4960 700 {lab=VSS}
+C {lab_pin.sym} 4960 700 0 1 {name=b_MNSZ sig_type=std_logic lab=VSS}
+T {Holds S at VSS in power-down; lets go
+at the EN edge, just before CKS kicks S.} 5010 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 1100 0 0 {name=MNSQ
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4880 1100 4840 1100 {lab=ENQ}
+C {lab_pin.sym} 4840 1100 0 0 {name=g_MNSQ sig_type=std_logic lab=ENQ}
+N 4920 1070 4920 1040 {lab=S}
+C {lab_pin.sym} 4920 1040 0 1 {name=t_MNSQ sig_type=std_logic lab=S}
+N 4920 1130 4920 1160 {lab=VSS}
+C {lab_pin.sym} 4920 1160 0 1 {name=u_MNSQ sig_type=std_logic lab=VSS}
+N 4920 1100 4960 1100 {lab=VSS}
+C {lab_pin.sym} 4960 1100 0 1 {name=b_MNSQ sig_type=std_logic lab=VSS}
+T {Holds S at VSS once qualified: a supply
+step then cannot take the enable away.} 5010 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 300 0 0 {name=MPG
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 4080 300 4040 300 {lab=ENF}
+C {lab_pin.sym} 4040 300 0 0 {name=g_MPG sig_type=std_logic lab=ENF}
+N 4120 270 4120 240 {lab=VDD}
+C {lab_pin.sym} 4120 240 0 1 {name=t_MPG sig_type=std_logic lab=VDD}
+N 4120 330 4120 360 {lab=ENI}
+C {lab_pin.sym} 4120 360 0 1 {name=u_MPG sig_type=std_logic lab=ENI}
+N 4120 300 4160 300 {lab=VDD}
+C {lab_pin.sym} 4160 300 0 1 {name=b_MPG sig_type=std_logic lab=VDD}
+T {ENI, the filtered enable that all else uses.
+Strong PMOS, weak NMOS: switches at ~0.57 to
+0.61 VDD, and ENI rises at once. No Schmitt
+here: ENF is slow only when it rises, and a
+second regenerative stage stalled the transient.} 4210 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 700 0 0 {name=MNG
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 4080 700 4040 700 {lab=ENF}
+C {lab_pin.sym} 4040 700 0 0 {name=g_MNG sig_type=std_logic lab=ENF}
+N 4120 670 4120 640 {lab=ENI}
+C {lab_pin.sym} 4120 640 0 1 {name=t_MNG sig_type=std_logic lab=ENI}
+N 4120 730 4120 760 {lab=VSS}
+C {lab_pin.sym} 4120 760 0 1 {name=u_MNG sig_type=std_logic lab=VSS}
+N 4120 700 4160 700 {lab=VSS}
+C {lab_pin.sym} 4160 700 0 1 {name=b_MNG sig_type=std_logic lab=VSS}
+T {As MPG.} 4210 650 0 0 0.2 0.2 {}

@@ -258,3 +258,63 @@ Figures from trial decks at typ unless noted.
   sink on), no transient fallback was logged, and `pm` printed a crossover of 58 MHz with 1 deg of
   phase margin (trial run with estimated loads on Y and ZDRV). These benches now set .nodeset on the
   core's nodes W and X and withhold their figures when the gate is more than 5 mV off its level.
+
+## Enable and fail-safe (same issue, review G1 to G3)
+
+Figures from trial decks (one macro per case, the cells of `signoff sim`, at the corner named) unless
+a bench is named. The review's decks are in the lead's notes (nb_*.sp, rvnb_300f.sp, enslow*.sp,
+sten_*.sp, enpulse*.sp).
+
+40. **Symmetric EN filter: wake +80 ns.** The first input stage (Schmitt, 400 kOhm x 0.1 pF, Schmitt)
+    delayed both edges: ENI rose 77 to 94 ns after EN at typ. Cause: the filter need only delay EN
+    falling (a glitch low, review G3). Fix: MNED empties CF as soon as the first Schmitt sees EN rise;
+    ENI now follows EN in ~1 ns, and a 20 ns glitch low lifts ENF to ~0.4 VDD only (~0.3 VDD
+    with item 46's capacitor).
+41. **Dummy pin (PMOS diode copy of MP0 on its own capacitor): no operating point.** The wake bench's
+    operating point fell back to a transient one at typ and slow. Cause: the copy's diode node sits at
+    zero current while enabled, and a cap_cmim on it (its 55 mOhm series resistor leaves a node that
+    gmin stepping cannot settle; an ideal capacitor converged, bleeds of 100 MOhm did not help). Dropped.
+42. **Kick into an NMOS diode from ENI alone (0.23 pF, mirror x 8): false enable, gate to 0.9 V.**
+    Typ, 1 pF pin left low. Cause: the pin's charge does not arrive as a spike: MSW limits it, VBPI
+    sits at ~1.9 V for ~100 ns and MPD feeds ~40 uA into BOK, while the kick had decayed in tens of ns.
+43. **Capacitor from the pin itself to the diode (0.15 pF, mirror x 12): false enable at once.**
+    Cause: S must first rise to the diode's threshold (~0.7 V of pin movement), but MPD acts as soon as
+    VBPI drops onto the low pin. Fix: both: the pin's dV/dt through CRS, plus a 0.1 pF kick from ENI
+    (CKS) that puts S near 1 V at the edge; S held at VSS in power-down by ENS (released ~50 ns before
+    ENI, so the kick is not shunted) and once qualified by ENQ. BOK peaks at 0.11 V with 1 pF at typ.
+44. **Wake 0.57 us at typ (0.32 us before).** Causes: the symmetric filter (item 40), and S settling
+    slowly after its kick (diode 1u/2u with 0.25 pF on S, MNSK pulling ~3 uA for ~200 ns against a
+    real reference). Fix: the one-sided filter, diode 2u/1u with MNSK 24u/1u, and CBD 0.12 -> 0.06 pF
+    (the replica now carries the pin's charge): 0.42 us at typ (trial deck).
+45. **Operating point fell back to a transient one (`supply`, slow, slow_hot, fast).** At slow_hot the
+    fallback settled on a false state (VIN 757 kV, gate 0.44 V, `idd_ua` 81.0). Cause: the kit's
+    cap_cmim puts 55 mOhm in series with its top plate; with both replica capacitors' top plates on S,
+    a node that floats while MNSZ, MNSQ and MNSD are all off, gmin stepping met a nearly singular
+    cluster. Removing either capacitor, or an ideal one, converged. Fix: S on the bottom plates.
+46. **Transient stalled ("timestep too small" at ENR, `en_ramp`, typ, vg 2.4 V).** With a Schmitt
+    trigger also after the filter, the second regenerative flip on the slowly rising ENF stopped
+    the run at 2.07 us (and, before item 45's fix, at the ramp's switching point, 27.0 us). Fix: a
+    plain ratioed inverter after the filter (MPG 2u/0.5u, MNG 0.5u/1u, switching at 0.57 to 0.61 VDD);
+    CF 0.1 -> 0.15 pF keeps the 20 ns glitch well below that threshold at the fast corner's
+    resistance and capacitance.
+47. **Power-up dip of 156 mV with no enable (bench).** 1 us VDD ramp, typ: at VDD ~1.2 V the clamp is
+    too weak to pull the gate's load up at 3.3 V/us; ENQ stayed below 0.03 V. The no_bias bench now
+    judges the power-up cases from VDD 2 V, and prints the qualified enable's peak over the whole ramp
+    (`up_enq_max_v`) and the lag below 2 V (`up_lag_mv`).
+
+48. **Open: a 50 ns EN-low pulse at fast wakes with 192 mV of undershoot** (`en_glitch`, fast, vg 1.2
+    and 2.4 V, `pd50_undershoot_mv`; 0.03 to 0.18 mV at the other corners, where 50 ns does not reach
+    ENI). Cause: at fast the filter's 50 ns reaches MPG's threshold, ENI falls for a few ns, the
+    lines are parked only in part, and the wake's kicks (CK1 to CK3) then land on lines that have
+    not reached their parked levels. The 2 to 20 ns pulses of finding G3 leave ENI high at every
+    corner; a 100 ns pulse parks fully and wakes with at most 2 mV. Not fixed: a minimum power-down
+    time (ENI held low until the lines are parked) would close it.
+49. **Loss of the reference while enabled (not among G1 to G3's aims).** Trial deck, IBIAS 5 uA to 0
+    over 0.5 us with EN high: the gate dips 236 (slow) to 376 mV (slow_hot) below its level before it
+    parks (review: 392 mV at slow_hot). Unchanged in substance: the replica is held off once ENQ is
+    high, and the dip comes from the bias lines sagging before BOK falls.
+
+Bench faults met: ngspice reads a subcircuit parameter named `ln` as the logarithm (the trial Schmitt
+deck stopped); two `signoff sim` runs of one bench share their output folder (`--out` for each); the
+first en_glitch and en_ramp decks used `{vg}` with no row to set it (their rows now set vg 1.2 and
+2.4 V); the first en_ramp counted the parked gate after the EN ramp began as 2 V of overshoot.
