@@ -87,6 +87,15 @@ BUDGETS = {
 }
 BLOCKS = list(BUDGETS)
 
+# known misses: listed with their reason, not mended
+NOTES = {
+    ("bias_mirror", "settle_err_pct"):
+        "the plan's budget (R11) has the lines start at the EN edge; since the bias fail-safe "
+        "(review F4, G1) they start at the qualified enable, t_enq_ns later, and settle to 0.5 % "
+        "t_settle_us after the EN edge. The macro's wake row, which this budget served, is judged "
+        "on the whole macro at the sign-off corners (wake bench); listed, not mended.",
+}
+
 
 # ---- one run -----------------------------------------------------------------
 
@@ -233,6 +242,10 @@ def write_doc(results):
         lines.append("Each figure outside its budget and each run that did not complete cleanly:")
         lines.append("")
         lines += [f"- {m}" for m in misses]
+        noted = [key for key in NOTES if any(m.startswith(f"{key[0]} {key[1]} ") for m in misses)]
+        if noted:
+            lines += ["", "Reasons for the misses that are listed rather than mended:", ""]
+            lines += [f"- {block} {name}: {NOTES[(block, name)]}" for block, name in noted]
         lines += [f"- run: {e}" for e in failures]
     else:
         lines.append("Every figure is inside its budget and every run completed cleanly.")

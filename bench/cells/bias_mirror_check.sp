@@ -38,14 +38,18 @@ XNCU xn vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 XNCC ncd vcn xn 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 VNCD ncd 0 {vdd/2}
 
-.save v(en) v(enb) v(enq2) v(ibias2) v(enq3) v(vbp) v(vbn) v(vcn) v(xn) v(ibias) i(vdd) i(vib) i(vpud) i(vnud)
+.save v(en) v(enq) v(enb) v(enq2) v(ibias2) v(enq3) v(vbp) v(vbn) v(vcn) v(xn) v(ibias) i(vdd) i(vib) i(vpud) i(vnud)
 .save @n.xncu.nsg13_hv_nmos[vdss]
 
-* detection threshold: EN high throughout, IBIAS 0 -> 1.5 uA -> 0 (30 % of nominal) over 90 us
+* detection threshold: EN high from 1 us, IBIAS 10 nA -> 1.5 uA -> 0 (30 % of nominal) over 90 us.
+* EN rises after the operating point, and IBIAS starts at 10 nA: with EN high, or with the
+* reference diode at zero current, the operating point had no solution at three crossings
+* (transient fallback).
 VDD2 vdd2 0 {vdd}
-X2 vdd2 0 ibias2 vdd2 enq2 enb2 vbn2 vcn2 vbp2 bias_mirror
+VEN2 en2 0 pwl(0 0 1u 0 1.002u {vdd})
+X2 vdd2 0 ibias2 en2 enq2 enb2 vbn2 vcn2 vbp2 bias_mirror
 VREF2 vref2 0 {vdd}
-IREF2 vref2 nref2 pwl(0 0 45u 1.5u 90u 0)
+IREF2 vref2 nref2 pwl(0 10n 45u 1.5u 90u 0)
 XMR3 nref2 nref2 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 XMR4 ibias2 nref2 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 CLBN2 vbn2 0 1.0p
@@ -93,6 +97,12 @@ meas tran vcn_en avg v(vcn) from=28u to=30u
 meas tran ipu_03 find i(vpud) at=20.301u
 meas tran inu_03 find i(vnud) at=20.301u
 meas tran vcn_03 find v(vcn) at=20.301u
+* qualified enable, and the last exit of both unit currents from +-0.5 %
+meas tran tenq when v(enq)=$&vh rise=1 from=20u
+let late = (time gt 20.001u)*(time lt 30u)
+let offp = late*(abs(i(vpud)/ipu - 1) gt 0.005)
+let offn = late*(abs(i(vnud)/inu - 1) gt 0.005)
+let t_settle_us = (vecmax(time*((offp + offn) gt 0)) - 20.001u)*1e6
 * power-down, IBIAS mirror still on: average 50 to 60 us after EN falls, drift from 40 to 50 us
 meas tran ipd avg i(vdd) from=80u to=90u
 meas tran ipd_early avg i(vdd) from=70u to=80u
@@ -112,13 +122,14 @@ let settle_vbn_pct = 100*(inu_03/inu - 1)
 let settle_err_pct = max(abs(settle_vbp_pct), abs(settle_vbn_pct))
 let settle_vcn_mv = 1000*(vcn_03 - vcn_en)
 let t_enb_ns = 1e9*enb_tpd_s
+let t_enq_ns = 1e9*(tenq - 20.001u)
 let ipd_na = -1e9*ipd
 let ipd_drift_na = -1e9*(ipd - ipd_early)
 let ibias_pd_na = 1e9*iib_pd
 print start_vbp_mv start_vbn_mv start_vcn_mv
 print idd_en_ua ibias_ua idd_bias_ua i_pu_ua i_nu_ua
 print vbp_v vbn_v vcn_v vcn_margin_mv
-print settle_vbp_pct settle_vbn_pct settle_err_pct settle_vcn_mv t_enb_ns
+print settle_vbp_pct settle_vbn_pct settle_err_pct settle_vcn_mv t_enb_ns t_enq_ns t_settle_us
 print ipd_na ipd_drift_na ibias_pd_na
 * detection thresholds, in % of the 5 uA nominal
 let vh2 = vdd_v/2

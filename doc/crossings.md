@@ -28,26 +28,31 @@ sets one, is given with its source, and a figure outside it is marked MISS.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
-| start_vbp_mv | <= 10 | 0 | 0 | 0.001 | 0 | 0 | 0 | architecture 4: parked at its rail |
-| start_vbn_mv | <= 10 | 3.015e-06 | 9.159e-09 | 0.0005254 | 2.047e-05 | 0.0002048 | 2.047e-05 | architecture 4: parked at its rail |
-| start_vcn_mv | <= 10 | 9.097e-07 | 6.128e-09 | 0.0001595 | 6.144e-06 | 6.195e-05 | 6.144e-06 | architecture 4: parked at its rail |
-| idd_en_ua |  | 12.22 | 12.33 | 12.11 | 12.5 | 11.99 | 12.5 |  |
+| start_vbp_mv | <= 10 | 0 | 0 | 0 | 0 | 0 | 0 | architecture 4: parked at its rail |
+| start_vbn_mv | <= 10 | 3.015e-06 | 9.163e-09 | 0.0005254 | 2.047e-05 | 0.0002048 | 2.047e-05 | architecture 4: parked at its rail |
+| start_vcn_mv | <= 10 | 9.097e-07 | 6.131e-09 | 0.0001595 | 6.144e-06 | 6.195e-05 | 6.144e-06 | architecture 4: parked at its rail |
+| idd_en_ua |  | 12.75 | 13.05 | 12.48 | 13.45 | 12.28 | 13.45 |  |
 | ibias_ua |  | 5.279 | 5.324 | 5.237 | 5.392 | 5.191 | 5.392 |  |
-| idd_bias_ua | <= 10 | 6.939 | 7.006 | 6.877 | 7.111 | 6.803 | 7.111 | architecture 4: <= 10 uA besides IBIAS |
-| i_pu_ua |  | 5.282 | 5.323 | 5.245 | 5.395 | 5.194 | 5.395 |  |
-| i_nu_ua |  | 5.354 | 5.381 | 5.331 | 5.487 | 5.254 | 5.487 |  |
-| vbp_v |  | 2.385 | 2.589 | 2.219 | 2.7 | 2.11 | 2.7 |  |
-| vbn_v |  | 0.8272 | 0.9088 | 0.7217 | 0.8087 | 0.821 | 0.8087 |  |
-| vcn_v |  | 1.091 | 1.15 | 1.033 | 1.038 | 1.149 | 1.038 |  |
-| vcn_margin_mv |  | 46.48 | 50.84 | 44.13 | 47.48 | 49.56 | 47.48 |  |
-| settle_vbp_pct |  | 0.1793 | 0.1384 | 0.298 | 0.05642 | 0.06424 | 0.1289 |  |
-| settle_vbn_pct |  | 0.6374 | 0.5386 | 1.009 | 0.2157 | 0.2251 | 0.4845 |  |
-| settle_err_pct | <= 0.5 | **0.6374 MISS** | **0.5386 MISS** | **1.009 MISS** | 0.2157 | 0.2251 | 0.4845 | failures 14 (R11): within 0.5 % at 0.3 us |
-| settle_vcn_mv |  | 30.82 | 31.63 | 28.49 | 18.24 | 3.464 | 30.11 |  |
-| t_enb_ns |  | 0.6496 | 0.627 | 0.7272 | 0.4657 | 0.8583 | 0.5099 |  |
-| ipd_na | <= 25 | 0.004736 | 3.148e-05 | 1.371 | 0.04049 | 0.2769 | 0.04048 | architecture 4: <= 25 nA in power-down |
-| ipd_drift_na |  | -9e-09 | 2.307e-08 | 0 | -2e-08 | 0 | 2e-08 |  |
+| idd_bias_ua | <= 10 | 7.47 | 7.726 | 7.24 | 8.053 | 7.087 | 8.053 | architecture 4: <= 10 uA besides IBIAS |
+| i_pu_ua |  | 5.264 | 5.297 | 5.234 | 5.372 | 5.18 | 5.372 |  |
+| i_nu_ua |  | 5.335 | 5.354 | 5.321 | 5.463 | 5.24 | 5.463 |  |
+| vbp_v |  | 2.386 | 2.589 | 2.219 | 2.701 | 2.11 | 2.701 |  |
+| vbn_v |  | 0.8267 | 0.9082 | 0.7214 | 0.8082 | 0.8206 | 0.8082 |  |
+| vcn_v |  | 1.091 | 1.149 | 1.032 | 1.037 | 1.148 | 1.037 |  |
+| vcn_margin_mv |  | 46.33 | 50.67 | 44.01 | 47.34 | 49.38 | 47.34 |  |
+| settle_vbp_pct |  | 8.886 | 10.1 | 9.514 | 4.118 | 4.955 | 10.5 |  |
+| settle_vbn_pct |  | -73.24 | -79.4 | -58.03 | -44.67 | -88.18 | -30.23 |  |
+| settle_err_pct | <= 0.5 | **73.24 MISS** | **79.4 MISS** | **58.03 MISS** | **44.67 MISS** | **88.18 MISS** | **30.23 MISS** | failures 14 (R11): within 0.5 % at 0.3 us |
+| settle_vcn_mv |  | 18.37 | 55.19 | -28.01 | 32.58 | -130.4 | 94.97 |  |
+| t_enb_ns |  | 158.2 | 160 | 162.9 | 142.1 | 164.6 | 160 |  |
+| t_enq_ns |  | 157.5 | 159.3 | 162.1 | 141.7 | 163.6 | 159.5 |  |
+| t_settle_us |  | 0.7692 | 0.7743 | 0.7641 | 0.6163 | 0.9074 | 0.5888 |  |
+| ipd_na | <= 25 | 0.009153 | 0.000379 | 2.352 | 0.06681 | 0.4539 | 0.06679 | architecture 4: <= 25 nA in power-down |
+| ipd_drift_na |  | -0.0002589 | -6.112e-05 | 0 | -0.0001053 | -0.0002965 | -0.0001034 |  |
 | ibias_pd_na |  | 0.0004539 | 4.26e-06 | 0.1917 | 0.003522 | 0.033 | 0.003522 |  |
+| detect_on_pct |  | 12.04 | 16.06 | 8.418 | 19.72 | 7.346 | 19.72 |  |
+| detect_off_pct |  | 7.193 | 10.3 | 4.244 | 13.45 | 3.067 | 13.4 |  |
+| enq_pin_low_v |  | 0.000856 | 0.0008463 | 0.0008625 | 0.001011 | 0.0007488 | 0.0009872 |  |
 
 ## 3 fvf_core
 
@@ -76,18 +81,18 @@ sets one, is given with its source, and a figure outside it is marked MISS.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
-| mp1_rest_ua |  | 29.82 | 31.19 | 28.35 | 32.49 | 27.68 | 32.49 |  |
-| mn1_rest_ua |  | 17.32 | 18.69 | 15.85 | 19.99 | 15.18 | 19.99 |  |
-| mp1_rest_min_ua |  | 28.2 | 29.16 | 27.14 | 30.29 | 26.54 | 30.29 |  |
-| mn1_rest_min_ua |  | 15.7 | 16.66 | 14.64 | 17.79 | 14.04 | 17.79 |  |
+| mp1_rest_ua |  | 26.93 | 27.72 | 26.02 | 29.14 | 25.25 | 29.14 |  |
+| mn1_rest_ua |  | 14.43 | 15.22 | 13.52 | 16.64 | 12.75 | 16.64 |  |
+| mp1_rest_min_ua |  | 25.51 | 25.96 | 24.95 | 27.21 | 24.25 | 27.21 |  |
+| mn1_rest_min_ua |  | 13.01 | 13.46 | 12.45 | 14.71 | 11.75 | 14.71 |  |
 | idd_q_ua | <= 6 | 5.117 | 5.163 | 5.085 | 5.226 | 5.034 | 5.226 | architecture 4: <= 6 uA quiescent |
 | y_min_v |  | 1.196 | 1.351 | 1.069 | 1.583 | 0.8445 | 1.583 |  |
 | mp1_vsg_max_v |  | 2.104 | 2.249 | 1.931 | 2.017 | 2.155 | 2.017 |  |
 | mp1_peak_ma | >= 0.644 | 1.195 | 1.439 | 0.8383 | 1.542 | 0.764 | 1.542 | R10: 35 V/us x (16.5 + 0.9 + 1) pF |
 | zdrv_max_v |  | 2.285 | 2.49 | 2.051 | 2.283 | 2.246 | 2.283 |  |
 | mn1_peak_ma | >= 0.644 | 0.9832 | 1.188 | 0.6976 | 1.336 | 0.6513 | 1.336 | R10: 35 V/us x (16.5 + 0.9 + 1) pF |
-| zdrv_pullup_ua | >= 20 | 120.2 | 166.9 | 72.87 | 145.8 | 87.01 | 145.8 | architecture 4: pull-up >= 20 uA |
-| ipd_na | <= 10 | 0.002118 | 3.126e-05 | 0.6478 | 0.01761 | 0.1456 | 0.01761 | architecture 4: <= 10 nA in power-down |
+| zdrv_pullup_ua | >= 20 | 117.8 | 164 | 71.12 | 143.2 | 85.12 | 143.2 | architecture 4: pull-up >= 20 uA |
+| ipd_na | <= 10 | 0.002118 | 3.134e-05 | 0.6478 | 0.01761 | 0.1456 | 0.01761 | architecture 4: <= 10 nA in power-down |
 
 ## 5 wake_precharge
 
@@ -102,7 +107,7 @@ sets one, is given with its source, and a figure outside it is marked MISS.
 | r_switch_max_ohm |  | 2366 | 2259 | 2535 | 1342 | 3795 | 1342 |  |
 | idd_en_na |  | 9.982e-05 | 2.788e-06 | 0.2038 | 8.091e-06 | 0.04923 | 8.091e-06 |  |
 | ipd_na | <= 20 | 1.203e-05 | 4.185e-06 | 0.0002764 | 9.574e-07 | 0.000349 | 9.574e-07 | architecture 4: <= 20 nA in power-down |
-| cb_park_us | <= 1 | 0.02244 | 0.02451 | 0.02432 | 0.01572 | 0.03413 | 0.01572 | parks with the clamp: <= 1 us (architecture 4) |
+| cb_park_us | <= 1 | 0.02268 | 0.02481 | 0.02456 | 0.01588 | 0.03447 | 0.01591 | parks with the clamp: <= 1 us (architecture 4) |
 | y_park_us | <= 1 | 0.003764 | 0.003921 | 0.004164 | 0.002562 | 0.00603 | 0.002562 | parks with the clamp: <= 1 us (architecture 4) |
 | cb_below_vdd_mv |  | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | y_below_vdd_mv |  | 0.005 | 0.006 | 0.006 | 0.004 | 0.009 | 0.004 |  |
@@ -129,6 +134,13 @@ sets one, is given with its source, and a figure outside it is marked MISS.
 
 Each figure outside its budget and each run that did not complete cleanly:
 
-- bias_mirror settle_err_pct = 0.6374 at typ (budget <= 0.5)
-- bias_mirror settle_err_pct = 0.5386 at ss_3v6_m40 (budget <= 0.5)
-- bias_mirror settle_err_pct = 1.009 at ff_3v0_125 (budget <= 0.5)
+- bias_mirror settle_err_pct = 73.24 at typ (budget <= 0.5)
+- bias_mirror settle_err_pct = 79.4 at ss_3v6_m40 (budget <= 0.5)
+- bias_mirror settle_err_pct = 58.03 at ff_3v0_125 (budget <= 0.5)
+- bias_mirror settle_err_pct = 44.67 at ff_3v6_m40 (budget <= 0.5)
+- bias_mirror settle_err_pct = 88.18 at ss_bcs_3v0_125 (budget <= 0.5)
+- bias_mirror settle_err_pct = 30.23 at ff_wcs_3v6_m40 (budget <= 0.5)
+
+Reasons for the misses that are listed rather than mended:
+
+- bias_mirror settle_err_pct: the plan's budget (R11) has the lines start at the EN edge; since the bias fail-safe (review F4, G1) they start at the qualified enable, t_enq_ns later, and settle to 0.5 % t_settle_us after the EN edge. The macro's wake row, which this budget served, is judged on the whole macro at the sign-off corners (wake bench); listed, not mended.
