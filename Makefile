@@ -30,11 +30,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step (slew and overshoot)
 typ: netlist layout
-	signoff sim $(CONFIG) step --corner typ --at servo=0
+	signoff sim $(CONFIG) step --corner typ --at servo=0 --samples 0
 
 # enable edge from power-down, gate parked at VDD: time to settle within 20 mV, vg = 1.2 and 2.4 V
 wake: netlist layout
-	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT) --samples 0
 
 # the whole sign-off; only SIGNOFF PASS is signed off
 signoff: netlist layout

@@ -43,14 +43,14 @@ The table below lists the findings in the order the reviews made them.
        replica of the follower (F1)
      - slew row (`step`) at every corner; planted fault `tests/faults/no_classab_sink.patch` must
        fail it
-     - {R1}
+     - slew 38.4 V/us worst (slow_hot), 43.7 at typ; the fault is caught (faults check passes)
    * - R2
      - ZDRV is a second high-impedance integrator in the loop
      - a comparison node at ~3 uA: its pole below the crossover
      - high
      - cm_inverter's floating class-AB pair ties ZDRV to Y; MNC 4u/0.5u for its pole (F2)
      - phase_margin, gm_load (`pm`) at every corner
-     - {R2}
+     - phase margin 59.1 to 69.3 deg; gain margin >= 7.80 dB (slow, +500 uA, vg 1.8 V)
    * - R3
      - wake: Cc needs recharge, precharge on the wrong side, Y winds up
      - Cc across MP1 must move 1.8 to 2.4 V through ~12 uA: ~0.5 us
@@ -58,7 +58,8 @@ The table below lists the findings in the order the reviews made them.
      - Cc into X is recharged by the follower's class-AB current; CB and Y parked at VDD; Y and
        ZDRV excursion limits in cm_inverter
      - wake and wake_duty (`wake`, vg 1.2 and 2.4 V); model_wake (not built yet)
-     - {R3}
+     - wake 0.41 to 0.56 us (worst slow_hot, vg 1.2 V), wake_duty equal; model_wake not built yet
+       (pending)
    * - R4
      - headroom at Y is tightest at fast and slow_hot
      - MP1's VSG near VT at ff 125 C leaves the IF source no room
@@ -66,72 +67,75 @@ The table below lists the findings in the order the reviews made them.
      - IF source uncascoded, MN1 W/L 8, VCN lowered twice (the last time for the wide fold device)
      - headroom row (`headroom`: VDS - VDSsat from kit replicas of eight key devices, so it runs
        on the extracted core)
-     - {R4}
+     - worst margin 99.6 mV (fast, vg 2.4 V)
    * - R5
      - gate capacitance is largest at 1.2 V
      - padding at 1.8 V leaves 10 to 30 % more at 1.2 V
      - medium
      - every budget uses the largest, 16.5 pF
      - gate_load (`load`)
-     - {R5}
+     - 15.26 pF at typ, largest 16.41 pF (slow)
    * - R6
      - the bias can stay in its zero-current state
      - cascode branches fed through parked lines never restart
      - high
      - every branch fed from uncascoded devices
      - live and live_mismatch (`supply`: the second macro starts from power-down on its own input)
-     - {R6}
+     - live = 1 at every corner and gate level; live_mismatch = 1 in all 30 samples
    * - R7
      - benches start from an unsettled power-down
      - a short power-down gives the best case; an op with EN low floats
      - low
      - long power-down in the same run, start state printed, log check on every bench
      - `wake`, `pd` print their start state and drift; `bench/check_log.py` (tested in `tests/`)
-     - {R7}
+     - wake start state: gate 3.3 V, drift 8e-12 mV over 2 us (typ); pd drift 0.003 % at fast; every
+       bench's log check passed
    * - R8
      - IBIAS left on in power-down costs 5 uA
      - the diode node parked at VDD while the chip sinks 5 uA
      - high
      - the pin path opens in power-down (MSW)
      - pd_ibias (`pd_ibias`)
-     - {R8}
+     - 8.12 nA at fast
    * - R9
      - power-down entry order reversed; Cc kicks Y above VDD
      - the clamp fights MN1; Y lifted 0.3 to 0.6 V above VDD
      - medium
      - the clamp runs from ENB through its own inverter; Cc no longer ends on Y
      - park and entry_kick (`pdentry`)
-     - {R9}
+     - park 0.14 to 0.26 us; Y at most 0.49 mV above VDD
    * - R10
      - 0.6 mA peak is short once every gate capacitance is counted
      - 0.6 mA into 16.5 pF plus Cc and drains: 23 to 33 V/us
      - high
      - MP1 20u/0.5u, MN1's clamp knee; Cc 0.9 pF
      - slew row (`step`) with the corner's own passives
-     - {R10}
+     - slowest edge 38.4 V/us (slow_hot)
    * - R11
      - bias settling of 2 % moves GATE by up to 40 mV
      - 2 % on VBN moves I2 by 1 to 6 uA: 4 to 40 mV at the gate
      - medium
      - kick capacitors on the lines; IF and the X sink ratioed from one branch. Since the bias
-       fail-safe the kicks fire ~60 ns later (line settling 2.9 % at 0.3 us, typ): the wake row
-       carries it
+       fail-safe and its pin-charge replica (G1) the lines start at the qualified enable, 142 to
+       164 ns after EN, and settle to 0.5 % 0.59 to 0.91 us after EN (`make crossings`): the
+       plan's 0.5 % at 0.3 us is missed and listed; the wake row carries the settling
      - wake (`wake`); `bench/cells/bias_mirror_check.sp` (`make cell-checks`, `make crossings`)
-     - {R11}
+     - wake as R3; crossings: lines within 0.5 % 0.59 to 0.91 us after EN, 0.3 us budget missed and
+       listed
    * - case 1
      - the VIN servo cancels the error that the rout bench should measure
      - a servo left in a dc sweep holds the gate at its level
      - high
      - VIN found with the servo, then frozen and the servo taken out
      - rout row (`rout`); planted fault `tests/faults/low_loop_gain.patch` must fail it
-     - {C1}
+     - rout 4.1 Ohm at typ, 19.6 Ohm worst (fast, vg 1.2 V); the fault is caught
    * - case 2
      - wake measured only after a long power-down
      - duty-cycled use: 5 us of power-down after operation at the other level
      - medium
      - power-down parks every node at a rail, so every wake starts alike
      - wake_duty (`wake`, second macro)
-     - {C2}
+     - wake_duty 0.41 to 0.56 us, equal to the long power-down at every corner
    * - F1
      - the rising slew rests on an open-loop kick of the input edge
      - slow: 5 fF on the boost gate took the rising slew from 59.2 to 22.7 V/us; a rise 150 ns
@@ -141,7 +145,8 @@ The table below lists the findings in the order the reviews made them.
        against a 3 uA threshold, up to ~30 uA more sink at X (Design failures, items 18 and 22)
      - slew, slew_repeat, slew_ramp, slew_mismatch (`step`); fault no_classab_sink must fail the
        slew row; fvf_core's fold_peak row (`core`, drawn core alone)
-     - {F1}
+     - slew 38.4, slew_repeat 38.4 V/us worst (slow_hot); slew_mismatch >= 36.8 V/us; fold_peak 46.9
+       to 50.0 uA (>= 44); fault no_classab_sink caught
    * - F2
      - the loop oscillates while the buffer sources 0.35 to 0.45 mA
      - slow_hot, vg 1.2 V, 400 uA drawn, 10 mV kick: growing 40 MHz oscillation; gain margin
@@ -150,14 +155,15 @@ The table below lists the findings in the order the reviews made them.
      - MNC 4u/0.5u (ZDRV pole with MPC off), wide fold device MNF 18u/0.5u at IF 15 uA, Cc 0.9 pF
        (fold pole gm_F/Cc above the inner loop; items 19 to 21)
      - pm_load, gm_load (`pm`, -500 to +500 uA, fine unwrapped sweep), kick (`kick`)
-     - {F2}
+     - pm_load >= 81.8 deg, gm_load >= 7.80 dB at every corner and load; kick ringing below 0.001 mV
+       1.5 us on
    * - F3
      - the gate's slew needs 2 ns input edges
      - slow_hot, 30 ns VIN edges: 15.6 V/us rising; crossover 6.9 MHz
      - high
      - crossover 9.0 to 9.4 MHz at slow_hot and the class-AB X sink of F1
      - slew_ramp (`step`, tedge 30 ns)
-     - {F3}
+     - slew_ramp 33.1 V/us worst (slow_hot, 30 ns edges)
    * - F4
      - with EN high and no bias current the pass gate falls low
      - typ, IBIAS 0, EN high: GATE at 0.71 V
@@ -165,7 +171,7 @@ The table below lists the findings in the order the reviews made them.
      - bias-present detection in bias_mirror (MPD against a weak pull-down) qualifies EN into ENQ
        and ENB (items 32 to 37)
      - no_bias (`no_bias`: IBIAS 0 and 50 nA, and a slow ramp)
-     - {F4}
+     - no_bias 11.0 to 21.3 mV below VDD (worst fast, on power-up; see G1)
    * - F5
      - the step bench does not step the gate from 1.2 to 2.4 V away from typ
      - slow 1.280 to 2.479 V, fast 1.101 to 2.298 V
@@ -173,22 +179,75 @@ The table below lists the findings in the order the reviews made them.
      - `step` finds each corner's input levels with the servo and withholds its slews when a
        level is off by more than 20 mV
      - step_levels (`step`)
-     - {F5}
+     - step_levels at most 0.003 mV (slow)
    * - F6
      - benches drive VIN and EN from ideal sources
      - every bench but three drove VIN from the servo's ideal output
      - low
      - VIN through 1 kOhm in every bench; EN through a weak two-inverter driver (`pleat_en`)
      - every bench (`bench/load.spice`)
-     - {F6}
+     - every bench ran with its log check passed at every corner
    * - F7
      - the start-up row fails under mismatch for the bench's reason
      - 20 samples: live = 0 where the second macro's shift differed by up to 43 mV
      - low
      - each macro compared with its own settled level on its own frozen input
      - live_mismatch (`supply`, 30 samples)
-     - {F7}
-{GROWS}
+     - live_mismatch = 1 in all 30 samples
+   * - G1
+     - a capacitance on the IBIAS pin defeats the bias fail-safe
+     - reference missing (IBIAS 0 or 50 nA), 100 to 200 fF on the pin left low, EN rises: the macro
+       enables falsely and GATE falls to 0.72 V (fast, 100 fF) to 1.01 V (slow, 200 fF) for 1 to
+       2 us; power-up with EN tied high and 300 fF: 0.66 V at fast
+     - high
+     - a pin-charge replica pulls BOK down by 1.8 times the charging current of a 1 pF pin (CRS
+       from the pin and a kick CKS from the internal enable into the diode MNSD, mirrored 12 times
+       by MNSK), held off in power-down and once the enable is qualified; CBD 0.06 pF (Design
+       failures, items 41 to 45)
+     - no_bias (`no_bias`: 1 pF on the pin, IBIAS 0 and 50 nA, from power-down and at power-up
+       with EN tied high, 1 and 10 us VDD ramps, judged from VDD 2 V; the deepest excursion)
+     - no_bias 11.0 (slow) to 21.3 mV (fast, power-up); after the EN edge at most 0.005 mV
+   * - G2
+     - the EN pin drives the bias parks directly
+     - a 10 us EN ramp: gate undershoot 189 mV (typ), 245 mV (fast); EN at VDD - 0.6 V (fast):
+       supply 67.5 to 48.1 uA, rising slew 47.8 to 29.5 V/us
+     - medium
+     - an EN input stage in bias_mirror: a Schmitt trigger (0.67 and 0.33 VDD), a one-sided
+       400 kOhm x 0.15 pF filter, a ratioed inverter; all of bias_mirror, the parks MPU0 and MPU1
+       included, runs from the filtered enable ENI (items 40 and 46)
+     - en_ramp (`en_ramp`: 10 us EN ramp, EN at VDD - 0.6 V and at VSS + 0.6 V)
+     - en_ramp at most 0.0053 mV (fast) against 30 mV
+   * - G3
+     - a short EN glitch low disturbs the gate by hundreds of mV
+     - slow, ~5 ns low, vg 1.2 V: gate 1.54 V peak, 0.95 V minimum
+     - medium
+     - the one-sided filter of G2 holds ENI high through glitches of 2 to 20 ns at every corner.
+       Open: a 50 ns pulse at fast reaches ENI for a few ns and wakes with 192 mV of undershoot
+       (item 48); a minimum power-down time would close it
+     - en_glitch (`en_glitch`: 2, 5, 20 ns; 50 and 100 ns printed, not judged)
+     - en_glitch at most 0.066 mV against 30 mV; the 50 ns pulse at fast 192 mV (printed, open)
+   * - G4
+     - `make typ` does not step the gate from 1.2 to 2.4 V
+     - the top netlist's nominal level shift 1.005 V against 0.988 V measured (shift, typ, no
+       mismatch): the step's levels 17 mV off
+     - low
+     - pleat_vshift re-measured and set to 0.988 V, its run named beside it
+     - `make typ` (step, typ, servo off); step_levels at every corner with the servo
+     - `make typ` (typ, servo off): gate 1.201 and 2.399 V, 1.2 mV off; step_levels with the
+       servo at most 0.003 mV
+   * - G5
+     - the undrawn cells' links to the drawn core carry no wire load, and the loop rows skip the
+       gate's middle level
+     - the reviewer's loop and kick runs with 20 to 50 fF on Y or ZDRV, 400 uA sourced, gate
+       1.8 V, slow_hot; a trial run at gate 2.0 V with those loads settled on a false operating
+       point (Design failures, bench faults)
+     - medium
+     - estimated 20 fF loads on Y, ZDRV (cm_inverter), CB and GATE (wake_precharge) until those
+       cells are drawn; pm_load and gm_load at 1.2, 1.8 and 2.4 V; pm, headroom, kick and noise set
+       the core's nodes and withhold their figures off the level
+     - pm_load, gm_load (`pm`), kick (`kick`), headroom, noise
+     - pm_load >= 81.8 deg, gm_load >= 7.80 dB (slow, +500 uA, vg 1.8 V); headroom >= 99.6 mV; noise
+       243.7 uVrms
 3 Changes to the plan
 =====================
 
@@ -244,4 +303,16 @@ The redesign of corners, mismatch and the drawn core changed the plan as follows
 4 Other reports
 ===============
 
-{OTHER}
+The run that fills the table also reports the following.
+
+- The level-shift error under mismatch (shift_error, 50 samples at typ) spans -33.4 to +28.2 mV
+  (mean +- 3 sigma), untrimmed. The plan's design target of 3 sigma <= 10 mV is not met; it is no
+  limit of the specification.
+- The stretch rows hold at typ: gate noise 243.7 uVrms (limit 300) and THD -52.0 dB (limit -40).
+- The drawn core's own sign-off (`signoff run signoff/fvf_core.toml`) passes: DRC, LVS and
+  extraction clean, fold_peak 46.9 to 50.0 uA at the four corners, area 2552 um2 against the
+  plan's 20,000 um2. Its planted layout fault follower_well_on_vdd is caught by LVS.
+- The main sign-off's faults check passes: no_classab_sink fails the slew row and low_loop_gain
+  fails the rout row.
+- The sign-off stays open only for model_wake, whose model and bench are later work, as
+  `signoff/pending` lists with the model, its measurement tests and the datasheet.
