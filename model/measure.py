@@ -344,6 +344,14 @@ def _waveform(t, v):
     return t, v
 
 
+def _window(t, v, t_start, t_stop):
+    """The record from t_start to t_stop, its ends interpolated."""
+    inside = (t > t_start) & (t < t_stop)
+    ends = np.interp([t_start, t_stop], t, v)
+    return (np.concatenate(([t_start], t[inside], [t_stop])),
+            np.concatenate(([ends[0]], v[inside], [ends[1]])))
+
+
 def _crossing(t, v, i, level):
     """Time where v crosses level between samples i and i + 1."""
     if v[i + 1] == v[i]:
@@ -367,14 +375,15 @@ def edges(t, v, low, high):
     if len(settled) == 0:
         raise MeasureError("waveform never leaves the 20 to 80 % band")
 
+    # an edge leaves one band and enters the other; a return to the same band is a runt
+    before, after = settled[:-1], settled[1:]
+    moves = (band[before] != band[after]) | (after > before + 1)
     found = []
-    for i, j in zip(settled[:-1], settled[1:]):
+    for i, j in zip(before[moves], after[moves]):
         if band[i] == band[j]:
-            if j > i + 1:
-                kind = "rising" if band[i] < 0 else "falling"
-                raise MeasureError(f"a {kind} edge at {t[i + 1]:.4g} s turns back "
-                                   f"before reaching 80 % of the step")
-            continue
+            kind = "rising" if band[i] < 0 else "falling"
+            raise MeasureError(f"a {kind} edge at {t[i + 1]:.4g} s turns back "
+                               f"before reaching 80 % of the step")
         if band[i] < 0:
             t20 = _crossing(t, v, i, level20)
             t80 = _crossing(t, v, j - 1, level80)
@@ -412,11 +421,16 @@ def slew(t, v, low, high):
 
 # ---- settling ----------------------------------------------------------------
 
-def settle_time(t, v, final, band, t_start):
-    """Time after t_start of the last exit from final +- band."""
+def settle_time(t, v, final, band, t_start, t_stop=None):
+    """Time after t_start of the last exit from final +- band (before t_stop)."""
     t, v = _waveform(t, v)
     if not band > 0:
         raise MeasureError(f"settling band {band} is not positive")
+    if t_stop is not None:
+        if not t_start < t_stop <= t[-1]:
+            raise MeasureError(f"t_stop {t_stop:.4g} s is not between t_start {t_start:.4g} s "
+                               f"and the end of the record ({t[-1]:.4g} s)")
+        t, v = _window(t, v, t[0], t_stop)
     if t_start < t[0] or t_start >= t[-1]:
         raise MeasureError(f"t_start {t_start:.4g} s is outside the record "
                            f"({t[0]:.4g} to {t[-1]:.4g} s)")

@@ -150,6 +150,15 @@ def test_settling_counts_the_late_exit():
     assert settled == pytest.approx(2.25e-6, rel=1e-6)
 
 
+def test_settling_in_a_window():
+    v = measure.read_raw(CASES / "settling.raw")
+    entry = 0.5e-6 + (3.3 - 1.22) / (3.3 - 1.21) * 0.5e-6
+    settled = measure.settle_time(v["time"], v["v(gate)"], 1.2, 0.02, 0.5e-6, t_stop=1.6e-6)
+    assert settled == pytest.approx(entry - 0.5e-6, rel=1e-6)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settle_time(v["time"], v["v(gate)"], 1.2, 0.02, 0.5e-6, t_stop=2.0e-6)
+
+
 def test_never_settled_fails():
     v = measure.read_raw(CASES / "settling.raw")
     with pytest.raises(MeasureError, match="never settles"):
