@@ -237,18 +237,21 @@ def read_wrdata(path, names):
         if not rows:
             raise MeasureError(f"{path}: a header and no data")
 
-    # table
+    # table (a field that does not read is found one by one)
     columns = len(rows[0][1])
-    table = np.empty((len(rows), columns))
     for row, (number, fields) in enumerate(rows):
         if len(fields) != columns:
             state = "cut short" if row == len(rows) - 1 else "garbled"
             raise MeasureError(f"{path}: line {number} {state}: {len(fields)} of {columns} columns")
-        for column, field in enumerate(fields):
-            try:
-                table[row, column] = float(field)
-            except ValueError:
-                raise MeasureError(f"{path}: line {number}: not a number: '{field[:40]}'") from None
+    try:
+        table = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        for number, fields in rows:
+            for field in fields:
+                if not _is_number(field):
+                    raise MeasureError(f"{path}: line {number}: not a number: "
+                                       f"'{field[:40]}'") from None
+        raise MeasureError(f"{path}: a value does not read as a number") from None
     if not np.all(np.isfinite(table)):
         row = int(np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0])
         raise MeasureError(f"{path}: line {rows[row][0]}: a value is not finite")
@@ -392,11 +395,10 @@ def edges(t, v, low, high):
             t80 = _crossing(t, v, i, level80)
             t20 = _crossing(t, v, j - 1, level20)
             kind = "fall"
-        duration = abs(t80 - t20)
-        if duration <= 0:
-            raise MeasureError(f"{kind} edge at {t[i]:.4g} s falls between two samples: "
-                               f"the record is too coarse to time it")
-        found.append((kind, 0.6 * (high - low) / duration, t20, t80))
+        if j == i + 1:
+            raise MeasureError(f"{kind} edge at {t[i]:.4g} s has no sample between its 20 and "
+                               f"80 % crossings: the record is too coarse to time it")
+        found.append((kind, 0.6 * (high - low) / abs(t80 - t20), t20, t80))
 
     last = settled[-1]
     if last < len(v) - 1:
@@ -445,8 +447,8 @@ def settle_time(t, v, final, band, t_start, t_stop=None):
     if last == len(v) - 1:
         raise MeasureError(f"waveform never settles within {final} +- {band}: "
                            f"{v[-1]:.6g} at the end of the record")
-    edge = final + band if v[last] > final else final - band
-    return _crossing(t, v, last, edge) - t_start
+    limit = final + band if v[last] > final else final - band
+    return _crossing(t, v, last, limit) - t_start
 
 
 # ---- time constants ----------------------------------------------------------
@@ -536,6 +538,7 @@ def loop_margins(f, h):
         raise MeasureError("loop gain is zero at some frequency")
 
     # magnitude in dB, phase unwrapped from the first point
+    # (T as the Tian probe gives it: phase 0 at DC in a negative feedback loop)
     gain_db = 20 * np.log10(np.abs(h))
     phase = np.degrees(np.unwrap(np.angle(h)))
     log_f = np.log10(f)

@@ -135,6 +135,13 @@ def test_edge_short_of_80_percent_fails(plot):
         measure.slew(v["time"], v["v(gate)"], 1.2, 2.4)
 
 
+def test_edge_between_two_samples_fails():
+    t = np.array([0, 1e-6, 1.001e-6, 2e-6])
+    v = np.array([1.2, 1.2, 2.4, 2.4])
+    with pytest.raises(MeasureError, match="too coarse"):
+        measure.edges(t, v, 1.2, 2.4)
+
+
 def test_slew_needs_both_edges():
     v = measure.read_raw(CASES / "slews.raw", plot="rise first")
     keep = v["time"] < 0.5e-6
@@ -273,11 +280,12 @@ def three_equal_poles(gain, pole_hz):
             math.sqrt(3) * pole_hz, 20 * math.log10(8 / gain))
 
 
-@pytest.mark.parametrize("name", ["loop_binary.raw", "loop_ascii.raw", "loop_table.txt"])
+@pytest.mark.parametrize("name", ["loop_binary.raw", "loop_ascii.raw", "loop_table.txt",
+                                  "loop_pairs.txt"])
 def test_ngspice_loop_margins(ngspice_run, name):
     if name.endswith(".txt"):
         table = measure.read_wrdata(ngspice_run / name, ["v(loop)"])
-        f, h = table["frequency"], table["v(loop)"]
+        f, h = table["scale"], table["v(loop)"]
     else:
         raw = measure.read_raw(ngspice_run / name)
         f, h = raw["frequency"], raw["v(loop)"]

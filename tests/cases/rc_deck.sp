@@ -37,5 +37,8 @@ write loop_ascii.raw v(loop)
 set filetype=binary
 write loop_binary.raw v(loop)
 wrdata loop_table.txt v(loop)
+unset wr_singlescale
+unset wr_vecnames
+wrdata loop_pairs.txt v(loop)
 .endc
 .end
