@@ -203,6 +203,7 @@ def test_missing_vector_fails():
     v = measure.read_raw(CASES / "exponentials.raw")
     with pytest.raises(MeasureError, match="no vector 'i\\(vdd\\)'"):
         v["i(vdd)"]
+    assert v["V(OUT)"] is v["v(out)"]
 
 
 def test_missing_plot_fails():
@@ -385,6 +386,20 @@ def test_coarse_sweep_through_a_resonance_refused():
     f = np.logspace(2, 9, 7 * 10 + 1)
     with pytest.raises(MeasureError, match="resonance"):
         measure.loop_margins(f, resonant_loop(f))
+
+
+def test_fine_sweep_through_a_resonance_measured():
+    f = np.logspace(2, 9, 7 * 4000 + 1)
+    magnitude = lambda x: abs(resonant_loop(np.array([x]))[0])
+    phase = lambda x: (-math.degrees(math.atan(x / 1e3))
+                       - math.degrees(math.atan2(x / (50 * 2e6), 1 - (x / 2e6) ** 2)))
+    late_ugf = brentq(lambda x: magnitude(x) - 1, 2.01e6, 2e7, xtol=1e-6, rtol=1e-13)
+    f180 = brentq(lambda x: phase(x) + 180, 1.9e6, 2.1e6, xtol=1e-6, rtol=1e-13)
+    margins = measure.loop_margins(f, resonant_loop(f))
+    assert margins["ugf_hz"] == pytest.approx(late_ugf, rel=1e-3)
+    assert margins["pm_deg"] == pytest.approx(180 + phase(late_ugf), abs=0.1)
+    assert margins["f180_hz"] == pytest.approx(f180, rel=1e-4)
+    assert margins["gm_db"] == pytest.approx(-20 * math.log10(magnitude(f180)), abs=0.05)
 
 
 def test_loop_without_crossover_fails():
