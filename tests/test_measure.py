@@ -190,6 +190,7 @@ def test_settling_with_nothing_to_settle_fails():
     ("binary_count_over.raw", "ends after 11 of 12 points"),
     ("unknown_flag.raw",      "unknown flag\\(s\\) forward"),
     ("header_only.raw",       "header cut short"),
+    ("variable_missing.raw",  "header lists 2 variables, No. Variables says 3"),
 ])
 def test_damaged_raw_file_fails(name, message):
     with pytest.raises(MeasureError, match=message) as error:

@@ -112,21 +112,28 @@ def three_pole_loop(gain, poles, frequency):
 # ---- cases -------------------------------------------------------------------
 
 EXPONENTIALS = {
-    # plotname         tau     v0    v_inf  delay
-    "rise 1n":        (1e-9,   0.0,  1.0,   0.0),
-    "fall 100n delay": (1e-7,  3.3,  1.2,   2e-7),
-    "rise 10u delay": (1e-5,   1.2,  2.4,   5e-6),
-    "fall 1m":        (1e-3,   2.4,  0.3,   0.0),
-    "rise 100m delay": (1e-1, -0.5,  0.5,   0.3),
+    # plotname           tau    v0     v_inf  delay
+    "rise 1n":          (1e-9,  0.0,   1.0,   0.0),
+    "fall 100n delay":  (1e-7,  3.3,   1.2,   2e-7),
+    "rise 10u delay":   (1e-5,  1.2,   2.4,   5e-6),
+    "fall 1m":          (1e-3,  2.4,   0.3,   0.0),
+    "rise 100m delay":  (1e-1, -0.5,   0.5,   0.3),
 }
 
 SLEWS = {
-    # plotname             levels                       slews (V/us)
-    "rise first":         ((1.2, 2.4, 1.2),           (40, 25)),
-    "fall first":         ((2.4, 1.2, 2.4),           (25, 40)),
-    "rise slower":        ((1.2, 2.4, 1.2),           (25, 40)),
-    "rise slower fall first": ((2.4, 1.2, 2.4),       (40, 25)),
-    "four edges":         ((1.2, 2.4, 1.2, 2.4, 1.2), (40, 25, 30, 35)),
+    # plotname                 levels                       slews (V/us)
+    "rise first":             ((1.2, 2.4, 1.2),            (40, 25)),
+    "fall first":             ((2.4, 1.2, 2.4),            (25, 40)),
+    "rise slower":            ((1.2, 2.4, 1.2),            (25, 40)),
+    "rise slower fall first": ((2.4, 1.2, 2.4),            (40, 25)),
+    "four edges":             ((1.2, 2.4, 1.2, 2.4, 1.2),  (40, 25, 30, 35)),
+}
+
+RUNTS = {
+    # plotname                 levels             slews (V/us)  end (s)
+    "rise to 60 % and back":  ((1.2, 1.92, 1.2),  (40, 40),     None),
+    "fall to 40 % and back":  ((2.4, 1.68, 2.4),  (40, 40),     None),
+    "record ends mid-rise":   ((1.2, 2.4),        (25,),        0.2e-6 + 36e-9),
 }
 
 
@@ -175,13 +182,6 @@ wrdata loop_pairs.txt v(loop)
 .endc
 .end
 """
-
-RUNTS = {
-    # plotname                 levels           slews (V/us)  end (s)
-    "rise to 60 % and back":  ((1.2, 1.92, 1.2), (40, 40),    None),
-    "fall to 40 % and back":  ((2.4, 1.68, 2.4), (40, 40),    None),
-    "record ends mid-rise":   ((1.2, 2.4),       (25,),       0.2e-6 + 36e-9),
-}
 
 
 def write_cases(folder=HERE):
@@ -237,6 +237,7 @@ def write_cases(folder=HERE):
                                                               b"No. Points: 12"))
     (folder / "unknown_flag.raw").write_text(text.replace("Flags: real", "Flags: real forward"))
     (folder / "header_only.raw").write_text(text[:text.index("Values:")])
+    (folder / "variable_missing.raw").write_text(text.replace("\t2\tv(in)\tvoltage\n", ""))
 
     # wrdata tables (no room for a stamp: the first line is data or names)
     rows = [f" {x:.8e}  {y:.8e}  {x:.8e}  {z:.8e} " for x, y, z in
