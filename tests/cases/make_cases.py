@@ -96,7 +96,7 @@ def settling_overshoot():
     """Enters 1.2 V +- 20 mV near 1 us, leaves at 1.667 us, back at 2.75 us for good."""
     t_points = [0, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 6.0e-6]
     v_points = [3.3, 3.3, 1.21, 1.19, 1.16, 1.17, 1.19, 1.2]
-    t = np.unique(np.concatenate((np.linspace(0, 6e-6, 1201), t_points)))
+    t = np.unique(np.concatenate((np.linspace(0, 6e-6, 301), t_points)))
     return t, np.interp(t, t_points, v_points)
 
 
