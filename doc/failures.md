@@ -318,3 +318,19 @@ Bench faults met: ngspice reads a subcircuit parameter named `ln` as the logarit
 deck stopped); two `signoff sim` runs of one bench share their output folder (`--out` for each); the
 first en_glitch and en_ramp decks used `{vg}` with no row to set it (their rows now set vg 1.2 and
 2.4 V); the first en_ramp counted the parked gate after the EN ramp began as 2 V of overshoot.
+
+## Measurement code, model and datasheet (next issue)
+
+Figures from `python3 -m pytest -q tests` unless noted.
+
+50. **Generated test cases missing from git.** The `*.raw` rule of `.gitignore` left every generated
+    raw case out of the commit; the tests passed in the worktree only because the files were on
+    disk. Fix: `!tests/cases/*.raw`, checked on a clean clone.
+51. **A real raw file refused.** ngspice `-r` leaves the imaginary part of a complex frequency scale
+    unset (4.7e-310 seen), and an early check that the scale is real refused it. Fix: only the real
+    part of a complex scale is read.
+52. **A solver message instead of a reason.** A linear ramp given to `time_constant` ran scipy out of
+    iterations, and the error said only that. Fix: the message says "not an exponential approach".
+53. **wrdata layouts confused without a header line.** Two x/y pairs and three vectors on one x
+    column both give four columns. Fix: a table whose even columns repeat the x column is refused
+    when read as one x column.
