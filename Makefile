@@ -89,9 +89,12 @@ layout-png: layout
 	@mkdir -p doc/img
 	$(KPYTHON) tools/layout_png.py $(GDS) doc/img/fvf_core_layout.png 1200
 
+# the Python model at each corner: block runs, fits, agreement with the transistors
+model: netlist layout
+	signoff sim $(CONFIG) model --corner typ,slow,slow_hot,fast --samples 0
+	python3 model/table.py build/signoff/pleat_drive.sim.model
+
 # Not built yet (later issues); each stands in signoff/pending
-model:
-	@echo "make model: the Python model (model/) is not built yet; see signoff/pending" >&2; exit 1
 datasheet:
 	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1
 

@@ -100,14 +100,21 @@ def sink_current(slew, volts):
 
 
 def slew_fall(slew, low, high):
-    """SR_fall = I_sink / C_gate over 20 to 80 % of the step"""
+    """SR_fall = I_sink / C_gate over 20 to 80 % of the step
+
+    I_sink is MN1's current with Y parked at VDD, the inverter's class-AB peak: an upper
+    bound, since Y does not reach VDD in a step. It neglects Cc and the drains.
+    """
     volts = np.linspace(low + 0.2 * (high - low), low + 0.8 * (high - low), 200)
     seconds = np.trapezoid(gate_capacitance(slew, volts) / sink_current(slew, volts), volts)
     return 0.6 * (high - low) / seconds
 
 
 def slew_rise(slew):
-    """SR_rise = I_fold,peak / Cc (Cc's current is carried by the class-AB X sink)"""
+    """SR_rise = I_fold,peak / Cc (Cc's current is carried by the class-AB X sink)
+
+    It neglects node X's own capacitance and MP1's limit, so it reads high.
+    """
     return slew.fold_peak_a / slew.cc_f
 
 
