@@ -276,6 +276,36 @@ write bias.raw v(en) v(enb) v(vbn) v(vcn) v(vbp)
 """
 
 
+def deck_line_noise(vg, op):
+    """Noise of the bias lines VBN and VBP, loaded by the cells they feed."""
+    return preamble("bias line noise", vg) + f"""
+vdd    vdd    0      {{vdd}}
+ven    ens    0      {{vdd}}
+xen    ens    en     vdd  0  pleat_en
+xib    ibias  0      pleat_ibias
+xbias  vdd 0 ibias en enq enb vbn vcn vbp bias_mirror
+vin    vin    0      {op['vin']}
+vgt    gate   0      {vg}
+vy     y      0      {op['v_y']}
+vz     zdrv   0      {op['v_zdrv']}
+xcore  vdd 0 vin gate gate y zdrv gate vbn vcn vbp fvf_core
+xinv   vdd 0 vbn vbp enb y zdrv cm_inverter
+vdum   du     0      dc 0  ac 1
+rdum   du     0      1k
+.control
+set num_threads=1
+noise v(vbn) vdum dec 20 1k 100meg
+setplot noise1
+write noise_vbn.raw onoise_spectrum
+setplot const
+noise v(vbp) vdum dec 20 1k 100meg
+setplot noise3
+write noise_vbp.raw onoise_spectrum
+.endc
+.end
+"""
+
+
 def deck_devices(vg, op, mp2, mnx):
     """MP2 alone: square law around its bias; MP2 and the X sink alone: drain noise."""
     vsg = vg - op['vin']
@@ -410,6 +440,17 @@ def fit_noise(folder):
     return np.exp(log_white), np.exp(log_flicker), exponent
 
 
+def line_noise(folder, sensitivity):
+    """S_line(f) = sum over VBN, VBP of (dV(GATE)/dV(line))^2 S_v,line(f), uncorrelated"""
+    total = None
+    for line in ("vbn", "vbp"):
+        data = measure.read_raw(folder / f"noise_{line}.raw")
+        frequency = np.real(data["frequency"])
+        density = sensitivity[line] ** 2 * np.real(data["onoise_spectrum"]) ** 2
+        total = density if total is None else total + density
+    return frequency, total
+
+
 def crossover(folder):
     data = measure.read_raw(folder / "loop.raw")
     margins = measure.loop_margins(np.real(data["frequency"]), data["loop"])
@@ -465,6 +506,7 @@ def main():
         jobs[f"sensitivity_{vg}"] = pool.submit(run, f"sensitivity_{vg}", deck_sensitivity(vg, op))
         jobs[f"bias_{vg}"] = pool.submit(run, f"bias_{vg}", deck_bias(vg, op))
         jobs[f"devices_{vg}"] = pool.submit(run, f"devices_{vg}", deck_devices(vg, op, mp2, mnx))
+    jobs["line_noise"] = pool.submit(run, "line_noise", deck_line_noise(LEVELS[0], level[LEVELS[0]][1]))
     jobs["step"] = pool.submit(run, "step", deck_step(level[1.2][1]["vin"], level[2.4][1]["vin"]))
     results = {name: job.result() for name, job in jobs.items()}
 
@@ -535,10 +577,13 @@ def main():
             slew_fall = model.slew_fall(slew, 1.2, 2.4)
             slew_rise = model.slew_rise(slew)
             follower_mid = follower
+            sensitivity_low = sensitivity
 
     # rising edge: the fold's class-AB peak over Cc
     noise_white, noise_flicker, noise_exponent = fit_noise(results[f"devices_{LEVELS[0]}"][0])
-    noise = model.Noise(noise_white, noise_flicker, noise_exponent, model.gm2(follower_mid))
+    line_frequency, line_density = line_noise(results["line_noise"][0], sensitivity_low)
+    noise = model.Noise(noise_white, noise_flicker, noise_exponent, model.gm2(follower_mid),
+                        line_frequency, line_density)
     vn_model = model.gate_noise_rms(noise, follower_mid)
     vn_tran = need(results["noise"][1], "onoise_total", "noise")
 

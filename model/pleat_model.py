@@ -23,6 +23,8 @@ class Noise:
     flicker_a2: float       # flicker coefficient: S_id = white + flicker / f^af
     flicker_exponent: float  # af
     gm2_s: float            # MP2 transconductance
+    line_frequency: np.ndarray = None   # bias lines' noise at the gate ...
+    line_density: np.ndarray = None     # ... V^2/Hz, through their sensitivity
 
 
 @dataclass
@@ -76,9 +78,17 @@ def current_noise(noise, frequency):
 
 
 def gate_noise_density(noise, follower, frequency):
-    """S_vg(f) = S_id(f) / gm2^2 |1 / (1 + j f / f_c)|^2"""
+    """S_vg(f) = (S_id(f) / gm2^2 + S_line(f)) |1 / (1 + j f / f_c)|^2
+
+    S_id holds MP2 and the X sink; S_line the bias lines VBN and VBP, each through its
+    quasi-static gain to the gate, uncorrelated. It neglects the fold, the IF source and
+    the inverter.
+    """
     closed_loop = 1 / (1 + (frequency / follower.crossover_hz) ** 2)
-    return current_noise(noise, frequency) / noise.gm2_s ** 2 * closed_loop
+    density = current_noise(noise, frequency) / noise.gm2_s ** 2
+    if noise.line_frequency is not None:
+        density = density + np.interp(frequency, noise.line_frequency, noise.line_density)
+    return density * closed_loop
 
 
 def gate_noise_rms(noise, follower, f_low=10e3, f_high=10e6):
