@@ -13,10 +13,7 @@ from scipy.optimize import curve_fit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pleat_model as model                                   # noqa: E402
-try:
-    import measure                                            # noqa: E402
-except ImportError:
-    import measure_standin as measure                         # noqa: E402
+import measure                                                # noqa: E402
 
 ROOT = Path.cwd()
 LEVELS = (1.2, 2.4)
