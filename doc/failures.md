@@ -334,3 +334,19 @@ Figures from `python3 -m pytest -q tests` unless noted.
 53. **wrdata layouts confused without a header line.** Two x/y pairs and three vectors on one x
     column both give four columns. Fix: a table whose even columns repeat the x column is refused
     when read as one x column.
+54. **The model's block decks loaded the wrong kit's device models.** The environment set
+    `PDK=sky130A`, so the kit's `.spiceinit` loaded sky130's OSDI files. Fix: `model/fit.py` writes
+    its own `.spiceinit` with the IHP paths.
+55. **Sink current near zero in the model's dc block run (5.7 V/us).** A source given only as a PWL
+    kept its time-zero value in the dc run, so ENB sat at VDD (power-down). Fix: `dc 0 pwl(...)`.
+56. **Noise model 95 uVrms against 244 uVrms (typ).** The first model took MP2 and the X sink only;
+    the bias lines VBN and VBP dominate. Fix: each line's noise (block .noise) through its DC gain to
+    the gate (3.2 V/V for VBN, 1.6 V/V for VBP at typ); the model now reads 15 to 20 % high because
+    it sums the two lines as uncorrelated.
+57. **The wake's tail is the bias, not the loop.** A model of the edge and the loop alone ended the
+    wake early: at typ VBN is 41 mV off at 0.3 us, which is 123 mV at the gate. Fix: the bias lines'
+    settling from a bias block run (the cells they feed as loads), added to the loop's decay at the
+    gate through the lines' DC gains; model_wake 0.16 to 0.74 % at the four corners (`make model`).
+
+Bench faults met: `{vdd}` inside `.control` of a dc sweep is "Bad syntax" (fit.py writes the
+number); numpy 2 has no `np.trapz` (`np.trapezoid`).
