@@ -15,7 +15,7 @@ NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 # --at temp=... only when TEMP is given; otherwise the corner's own temperature
 AT := $(if $(strip $(TEMP)),--at temp=$(TEMP),)
 
-.PHONY: all netlist layout layout-png typ wake signoff test pytest cell-checks crossings clean core-drc core-lvs core-pex model datasheet
+.PHONY: all netlist layout layout-png typ wake signoff test pytest cell-checks crossings clean core-drc core-lvs core-pex model model-thd model-noise model-wake-pd datasheet
 
 all: netlist
 
@@ -93,6 +93,27 @@ layout-png: layout
 model: netlist layout
 	signoff sim $(CONFIG) model --corner typ,slow,slow_hot,fast --samples 0
 	python3 model/table.py build/signoff/pleat_drive.sim.model
+
+# the model's long records at typ (outside CI): the model against transistor spot checks,
+# a generated table each under doc/model/ (failed runs recorded in it; the target then fails)
+RECORDS := signoff/records.toml
+RUNS    := build/signoff/records.sim
+
+model-thd: netlist layout
+	@mkdir -p doc/model
+	signoff sim $(RECORDS) model_thd --corner typ --samples 0; \
+	  status=$$?; cp $(RUNS).model_thd/spec/model_thd/typ/model_thd.md doc/model/thd.md && exit $$status
+
+model-noise: netlist layout
+	@mkdir -p doc/model doc/img
+	signoff sim $(RECORDS) model_noise --corner typ --samples 0; \
+	  status=$$?; cp $(RUNS).model_noise/spec/model_noise/typ/model_noise.md doc/model/noise.md \
+	  && cp $(RUNS).model_noise/spec/model_noise/typ/model_noise.png doc/img/model_noise.png && exit $$status
+
+model-wake-pd: netlist layout
+	@mkdir -p doc/model
+	signoff sim $(RECORDS) model_wake_pd --corner typ --samples 0; \
+	  status=$$?; cp $(RUNS).model_wake_pd/spec/model_wake_pd/typ/model_wake_pd.md doc/model/wake_pd.md && exit $$status
 
 # Not built yet (later issues); each stands in signoff/pending
 datasheet:

@@ -86,11 +86,21 @@ write loop.raw loop
 """
 
 
-def deck_wake(vg):
-    """The whole macro's wake, bench/wake.sp's macro A alone."""
-    return preamble("transistor wake", vg) + """
-vdd    vdd    0      {vdd}
-vena   ens    0      pwl(0 {vdd}  2u {vdd}  2.002u 0  22u 0  22.002u {vdd})
+def microseconds(seconds):
+    return f"{seconds * 1e6:g}u"
+
+
+def enable_pulse(t_off):
+    """EN low from 2 us for t_off, 2 ns edges, into the enable driver's input ens."""
+    edge = [microseconds(t) for t in (2e-6, 2.002e-6, 2e-6 + t_off, 2.002e-6 + t_off)]
+    return f"""
+vdd    vdd    0      {{vdd}}
+vena   ens    0      pwl(0 {{vdd}}  {edge[0]} {{vdd}}  {edge[1]} 0  {edge[2]} 0  {edge[3]} {{vdd}})"""
+
+
+def deck_wake(vg, t_off=20e-6):
+    """The whole macro's wake, bench/wake.sp's macro A alone, EN low for t_off."""
+    return preamble("transistor wake", vg) + enable_pulse(t_off) + """
 xen    ens    en     vdd  0  pleat_en
 xdut   vdd    0      en  ibias  vin  gate  fb  pleat_drive
 xld    gate   fb     vdd  0  pleat_load
@@ -101,11 +111,11 @@ rin    vsv    vin    1k
 .save v(gate) v(en)
 .control
 set num_threads=1
-tran 2n 25u 0 2n
+tran 2n {stop_wake} 0 2n
 write wake.raw v(gate) v(en)
 .endc
 .end
-"""
+""".replace("{stop_wake}", microseconds(5e-6 + t_off))
 
 
 def deck_step(vin_low, vin_high):
@@ -130,7 +140,7 @@ write step.raw v(gate)
 """
 
 
-def deck_noise():
+def deck_noise(f_start="10k"):
     """The whole macro's gate noise, bench/noise.sp at 1.8 V."""
     return preamble("transistor noise", 1.8) + """
 vdd    vdd    0      {vdd}
@@ -147,14 +157,14 @@ rin    vsv2   vin    1k
 set num_threads=1
 op
 echo "gate = $&v(gate)"
-noise v(gate) vac dec 40 10k 10meg 0
+noise v(gate) vac dec 40 {f_start} 10meg 0
 setplot noise2
 echo "onoise_total = $&onoise_total"
 setplot noise1
 write noise.raw onoise_spectrum
 .endc
 .end
-"""
+""".replace("{f_start}", f_start)
 
 
 def deck_capacitance():
@@ -247,11 +257,9 @@ echo "gate_vbp = $&v(gate)"
 """
 
 
-def deck_bias(vg, op):
-    """Bias lines from power-down, loaded by the cells they feed (held at their levels)."""
-    return preamble("bias lines at wake", vg) + f"""
-vdd    vdd    0      {{vdd}}
-vena   ens    0      pwl(0 {{vdd}}  2u {{vdd}}  2.002u 0  22u 0  22.002u {{vdd}})
+def deck_bias(vg, op, t_off=20e-6):
+    """Bias lines from power-down (EN low for t_off), loaded by the cells they feed."""
+    return preamble("bias lines at wake", vg) + enable_pulse(t_off) + f"""
 xen    ens    en     vdd  0  pleat_en
 xib    ibias  0      pleat_ibias
 xbias  vdd 0 ibias en enq enb vbn vcn vbp bias_mirror
@@ -266,14 +274,14 @@ xinv   vdd 0 vbn vbp enb y zdrv cm_inverter
 .save v(en) v(enb) v(vbn) v(vcn) v(vbp)
 .control
 set num_threads=1
-tran 2n 23.5u 0 2n
+tran 2n {microseconds(3.5e-6 + t_off)} 0 2n
 write bias.raw v(en) v(enb) v(vbn) v(vcn) v(vbp)
 .endc
 .end
 """
 
 
-def deck_line_noise(vg, op):
+def deck_line_noise(vg, op, f_start="1k"):
     """Noise of the bias lines VBN and VBP, loaded by the cells they feed."""
     return preamble("bias line noise", vg) + f"""
 vdd    vdd    0      {{vdd}}
@@ -291,11 +299,11 @@ vdum   du     0      dc 0  ac 1
 rdum   du     0      1k
 .control
 set num_threads=1
-noise v(vbn) vdum dec 20 1k 100meg
+noise v(vbn) vdum dec 20 {f_start} 100meg
 setplot noise1
 write noise_vbn.raw onoise_spectrum
 setplot const
-noise v(vbp) vdum dec 20 1k 100meg
+noise v(vbp) vdum dec 20 {f_start} 100meg
 setplot noise3
 write noise_vbp.raw onoise_spectrum
 .endc
@@ -303,7 +311,7 @@ write noise_vbp.raw onoise_spectrum
 """
 
 
-def deck_devices(vg, op, mp2, mnx):
+def deck_devices(vg, op, mp2, mnx, f_start="100"):
     """MP2 alone: square law around its bias; MP2 and the X sink alone: drain noise."""
     vsg = vg - op['vin']
     return preamble("MP2 and X sink", vg) + f"""
@@ -320,11 +328,11 @@ hn     nn     0      vdn  1
 set num_threads=1
 dc vgs {vsg - 0.3:.4f} {vsg + 0.3:.4f} 0.005
 write mp2.raw i(vdp)
-noise v(np) vgs dec 10 100 100meg 1
+noise v(np) vgs dec 10 {f_start} 100meg 1
 setplot noise1
 write noise_mp2.raw onoise_spectrum
 setplot const
-noise v(nn) vgs dec 10 100 100meg 1
+noise v(nn) vgs dec 10 {f_start} 100meg 1
 setplot noise3
 write noise_mnx.raw onoise_spectrum
 .endc
@@ -454,30 +462,77 @@ def crossover(folder):
     return margins["ugf_hz"], float(np.abs(data["loop"][0]))
 
 
-def enable_delay(folder):
-    """EN pin rising past VDD/2 at 22 us to ENB falling past VDD/2."""
+def enable_delay(folder, t_wake=22e-6, window=0.5e-6):
+    """EN pin rising past VDD/2 at t_wake to ENB falling past VDD/2, looked for from
+    t_wake - window on."""
     data = measure.read_raw(folder / "bias.raw")
     t = np.real(data["time"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     crossing = []
     for name, rising in (("v(en)", True), ("v(enb)", False)):
         v = np.real(data[name])
-        late = t > 21.5e-6
+        late = t > t_wake - window
         side = (v > vdd / 2) if rising else (v < vdd / 2)
         index = np.nonzero(late & side)[0]
         if index.size == 0:
-            raise FitError(f"bias: {name} never crosses VDD/2 after 21.5 us")
+            raise FitError(f"bias: {name} never crosses VDD/2 after {(t_wake - window) * 1e6:g} us")
         crossing.append(t[index[0]])
     return crossing[0], crossing[1] - crossing[0], data
 
 
+# ---- blocks ------------------------------------------------------------------
+
+def fit_follower(level_run, devices_folder):
+    """Follower at one level: the level run's loop and MP2's square law around its bias."""
+    folder, op = level_run
+    f_c, loop_gain = crossover(folder)
+    i_fb = need(op, "i_fb", "level")
+    i2 = abs(i_fb) * 6 / 7                     # MP2 of MP2 + MP2S (6 : 1)
+    vth, beta = fit_square_law(devices_folder, i2)
+    return model.Follower(vth, beta, i2, loop_gain, f_c)
+
+
+def fit_slew(sink_folder, vg, gate_volts, gate_farads, fold_peak, cc):
+    """MN1's sink against the gate level; Y's pull at vg."""
+    sink_data = measure.read_raw(sink_folder / "sink.raw")
+    sweep = sweep_vector(sink_data)
+    sink = np.abs(np.real(sink_data["i(vgt)"]))
+    y_pull = np.interp(vg, sweep, np.real(sink_data["i(vy)"]))
+    return model.Slew(gate_volts, gate_farads, np.interp(gate_volts, sweep, sink),
+                      fold_peak, cc), y_pull
+
+
+def fit_wake(op, vdd, sink_run, sensitivity_run, bias_folder, y_pull, t_wake=22e-6,
+             y_start=None, window=0.5e-6):
+    """Wake quantities: enable delay, ZDRV's rise, Y's unwind (from y_start, VDD once
+    parked), the bias lines' error from the bias run (EN back at t_wake)."""
+    zdrv = measure.read_raw(sink_run[0] / "zdrv.raw")
+    t_z, i_z = np.real(zdrv["time"]), np.abs(np.real(zdrv["i(vgt)"]))
+    t_zdrv = t_z[np.nonzero(i_z > 0.9 * i_z[-1])[0][0]] - 10.5e-9
+
+    sens_figures = sensitivity_run[1]
+    base = need(sens_figures, "gate_0", "sensitivity")
+    sensitivity = {line: (need(sens_figures, f"gate_{line}", "sensitivity") - base) / 0.01
+                   for line in ("vbn", "vcn", "vbp")}
+    t_edge, t_enable, bias_data = enable_delay(bias_folder, t_wake, window)
+    t_bias = np.real(bias_data["time"])
+    after = t_bias >= t_edge + t_enable
+    bias_error = {line: np.real(bias_data[f"v({line})"])[after]
+                  - np.real(bias_data[f"v({line})"])[-1] for line in sensitivity}
+    y_cap = need(sink_run[1], "cy", "sink")
+    y_swing = (vdd if y_start is None else y_start) - op["v_y"]
+    wake = model.Wake(t_enable, t_zdrv, y_cap, max(y_swing, 0.0), max(abs(y_pull), 1e-9),
+                      t_bias[after] - t_edge - t_enable, bias_error, sensitivity)
+    return wake, sensitivity
+
+
 # ---- corner ------------------------------------------------------------------
 
-def transistor_wake(folder):
+def transistor_wake(folder, t_wake=22.001e-6):
     data = measure.read_raw(folder / "wake.raw")
     t, gate = np.real(data["time"]), np.real(data["v(gate)"])
     final = gate[-1]
-    return measure.settle_time(t, gate, final, BAND, 22.001e-6), final
+    return measure.settle_time(t, gate, final, BAND, t_wake), final
 
 
 def main():
@@ -518,35 +573,11 @@ def main():
     errors = []
     for vg in LEVELS:
         folder, op = level[vg]
-        f_c, loop_gain = crossover(folder)
-        i_fb = need(op, "i_fb", "level")
-        i2 = abs(i_fb) * 6 / 7                     # MP2 of MP2 + MP2S (6 : 1)
-        vth, beta = fit_square_law(results[f"devices_{vg}"][0], i2)
-        follower = model.Follower(vth, beta, i2, loop_gain, f_c)
-
-        sink_data = measure.read_raw(results[f"sink_{vg}"][0] / "sink.raw")
-        sweep = sweep_vector(sink_data)
-        sink = np.abs(np.real(sink_data["i(vgt)"]))
-        y_pull = np.interp(vg, sweep, np.real(sink_data["i(vy)"]))
-        slew = model.Slew(gate_volts, gate_farads, np.interp(gate_volts, sweep, sink),
-                          fold_peak, cc)
-
-        zdrv = measure.read_raw(results[f"sink_{vg}"][0] / "zdrv.raw")
-        t_z, i_z = np.real(zdrv["time"]), np.abs(np.real(zdrv["i(vgt)"]))
-        t_zdrv = t_z[np.nonzero(i_z > 0.9 * i_z[-1])[0][0]] - 10.5e-9
-
-        sens_figures = results[f"sensitivity_{vg}"][1]
-        base = need(sens_figures, "gate_0", "sensitivity")
-        sensitivity = {line: (need(sens_figures, f"gate_{line}", "sensitivity") - base) / 0.01
-                       for line in ("vbn", "vcn", "vbp")}
-        t_edge, t_enable, bias_data = enable_delay(results[f"bias_{vg}"][0])
-        t_bias = np.real(bias_data["time"])
-        after = t_bias >= t_edge + t_enable
-        bias_error = {line: np.real(bias_data[f"v({line})"])[after]
-                      - np.real(bias_data[f"v({line})"])[-1] for line in sensitivity}
-        y_cap = need(results[f"sink_{vg}"][1], "cy", "sink")
-        wake = model.Wake(t_enable, t_zdrv, y_cap, vdd - op["v_y"], max(abs(y_pull), 1e-9),
-                          t_bias[after] - t_edge - t_enable, bias_error, sensitivity)
+        follower = fit_follower(level[vg], results[f"devices_{vg}"][0])
+        slew, y_pull = fit_slew(results[f"sink_{vg}"][0], vg, gate_volts, gate_farads,
+                                fold_peak, cc)
+        wake, sensitivity = fit_wake(op, vdd, results[f"sink_{vg}"], results[f"sensitivity_{vg}"],
+                                     results[f"bias_{vg}"][0], y_pull)
         # the bias errors are timed from ENB low; wake_time adds t_enable
         predicted = model.wake_time(follower, slew, wake, vdd, vg, BAND)
 
@@ -562,11 +593,11 @@ def main():
         printed[f"shift_model_mv_vg{tag}"] = model.level_shift(follower) * 1e3
         printed[f"shift_tran_mv_vg{tag}"] = (op["gate"] - op["vin"]) * 1e3
         printed[f"rout_model_ohm_vg{tag}"] = model.output_resistance(follower)
-        printed[f"vth_mv_vg{tag}"] = vth * 1e3
-        printed[f"beta_ua_v2_vg{tag}"] = beta * 1e6
-        printed[f"i2_ua_vg{tag}"] = i2 * 1e6
-        printed[f"crossover_mhz_vg{tag}"] = f_c / 1e6
-        printed[f"loop_gain_db_vg{tag}"] = 20 * np.log10(loop_gain)
+        printed[f"vth_mv_vg{tag}"] = follower.vth_v * 1e3
+        printed[f"beta_ua_v2_vg{tag}"] = follower.beta_a_v2 * 1e6
+        printed[f"i2_ua_vg{tag}"] = follower.i2_a * 1e6
+        printed[f"crossover_mhz_vg{tag}"] = follower.crossover_hz / 1e6
+        printed[f"loop_gain_db_vg{tag}"] = 20 * np.log10(follower.loop_gain)
         for line, value in sensitivity.items():
             printed[f"sens_{line}_vg{tag}"] = value
         if vg == LEVELS[0]:

@@ -70,6 +70,53 @@ def following_error(follower, load_amps):
     return load_amps * output_resistance(follower)
 
 
+def output_impedance(follower, frequency):
+    """Z_out(f) = 1 / (gm2 A(f)), A(f) = A_loop / (1 + j f A_loop / f_c)"""
+    gain = follower.loop_gain / (1 + 1j * frequency * follower.loop_gain / follower.crossover_hz)
+    return 1 / (gm2(follower) * gain)
+
+
+# ---- distortion --------------------------------------------------------------
+
+def gate_swing(follower, shift, capacitance, level, amplitude, frequency, points=256,
+               iterations=200):
+    """One period of g = v_in + s(g) - Z_out * (C(g) dg/dt), by harmonic balance
+
+    v_in = level - s(level) + amplitude sin(w t); s(g) is the level shift against the gate
+    level, C(g) the gate capacitance. The linear parts (s'(level), C(level)) are solved
+    exactly at each harmonic; the rest is iterated. It neglects gm2's change over the swing.
+    Returns the gate's harmonics G_k (V, complex), k = 0 .. points/2.
+    """
+    omega = 2 * np.pi * frequency
+    phase = 2 * np.pi * np.arange(points) / points
+    k = np.arange(points // 2 + 1)
+    impedance = output_impedance(follower, k * frequency)
+    impedance[0] = output_impedance(follower, 0.0)
+    delta = 1e-3
+    slope = (shift(level + delta) - shift(level - delta)) / (2 * delta)
+    c_level = capacitance(level)
+    linear = 1 - slope + impedance * 1j * k * omega * c_level
+
+    drive = np.fft.rfft(level - shift(level) + amplitude * np.sin(phase)) / points
+    gate = np.full(points, level, dtype=float)
+    for _ in range(iterations):
+        derivative = np.fft.irfft(1j * k * omega * np.fft.rfft(gate), points)
+        rest = shift(gate) - slope * gate
+        load = (capacitance(gate) - c_level) * derivative
+        harmonics = (drive + np.fft.rfft(rest) / points
+                     - impedance * np.fft.rfft(load) / points) / linear
+        new = np.fft.irfft(harmonics * points, points)
+        if np.max(np.abs(new - gate)) < 1e-9:
+            return harmonics
+        gate = new
+    raise ValueError(f"harmonic balance did not converge at {amplitude} V, {frequency} Hz")
+
+
+def total_distortion(harmonics, highest=9):
+    """THD = sqrt(sum of |G_k|^2, k = 2 .. 9) / |G_1|, in dB (the thd bench's sum)"""
+    return 10 * np.log10(np.sum(np.abs(harmonics[2:highest + 1]) ** 2) / np.abs(harmonics[1]) ** 2)
+
+
 # ---- noise -------------------------------------------------------------------
 
 def current_noise(noise, frequency):
@@ -161,32 +208,38 @@ def bias_error(wake, seconds):
     return total
 
 
-def wake_terms(follower, slew, wake, vdd, level, band=0.02):
-    """t = t_enable + t_zdrv + t_slew + t_unwind + tau_loop ln(v_lin / band)"""
-    v_linear = linear_range(slew, follower, level)
+def wake_terms(follower, slew, wake, vdd, level, band=0.02, start=None):
+    """t = t_enable + t_zdrv + t_slew + t_unwind + tau_loop ln(v_lin / band)
+
+    start: the gate's level at the enable edge, VDD once parked; after a short power-down
+    it has not reached VDD, and the slew covers less (none below level + v_lin).
+    """
+    top = vdd if start is None else start
+    v_linear = min(linear_range(slew, follower, level), max(top - level, 0.0))
     return {
         "t_enable": wake.t_enable_s,
         "t_zdrv": wake.t_zdrv_s,
-        "t_slew": slew_time(slew, vdd, level, v_linear),
+        "t_slew": slew_time(slew, top, level, v_linear) if top > level + v_linear else 0.0,
         "t_unwind": unwind_time(wake),
         "t_linear": loop_tau(follower) * np.log(max(v_linear / band, 1.0)),
         "v_linear": v_linear,
     }
 
 
-def wake_time(follower, slew, wake, vdd, level, band=0.02):
+def wake_time(follower, slew, wake, vdd, level, band=0.02, start=None):
     """t_wake: last time |e_loop(t) + e_bias(t)| > band, e_loop = v_lin exp(-(t - t_s) / tau_loop)
 
     The edge's terms add in series up to t_s = t_enable + t_zdrv + max(t_slew, t_unwind);
     the bias lines settle in parallel and add their quasi-static error at the gate.
     It neglects the bias lines' effect on the sink current during the slew.
     """
-    terms = wake_terms(follower, slew, wake, vdd, level, band)
+    terms = wake_terms(follower, slew, wake, vdd, level, band, start)
+    top = vdd if start is None else start
     t_edge = terms["t_enable"] + terms["t_zdrv"] + max(terms["t_slew"], terms["t_unwind"])
     seconds = np.linspace(0, max(t_edge + 20 * loop_tau(follower), wake.bias_time_s[-1]), 20001)
     after = seconds >= t_edge
     decay = np.exp(-np.clip(seconds - t_edge, 0, None) / loop_tau(follower))
-    loop = np.where(after, terms["v_linear"] * decay, vdd - level)
+    loop = np.where(after, terms["v_linear"] * decay, top - level)
     bias = bias_error(wake, seconds - wake.t_enable_s) * (seconds >= wake.t_enable_s)
     outside = np.abs(loop + bias) > band
     if outside[-1]:
