@@ -96,7 +96,7 @@ model: netlist layout
 
 # the model's long records at typ (outside CI): the model against transistor spot checks,
 # a generated table each under doc/model/ (failed runs recorded in it; the target then fails)
-RECORDS := signoff/records.toml
+RECORDS := model/records.toml
 RUNS    := build/signoff/records.sim
 
 model-thd: netlist layout
