@@ -348,5 +348,17 @@ Figures from `python3 -m pytest -q tests` unless noted.
     settling from a bias block run (the cells they feed as loads), added to the loop's decay at the
     gate through the lines' DC gains; model_wake 0.16 to 0.74 % at the four corners (`make model`).
 
+58. **The thd bench measured its own DC** (found by the `make model-thd` spot check, typ, 1 Vpp,
+    10 kHz). Its four-period window held 7999 of 8000 samples (`t ge 200u` lost the first to
+    rounding), so the 1.8 V DC leaked into every harmonic: -52 dB read where the gate holds -80 dB.
+    Fix: the window's mean is removed before the harmonic sums; `thd` now reads -80.1 dB at typ.
+59. **A window start before the power-down** (`make model-wake-pd`, 0.1 us power-down). The model's
+    enable-delay search looked 0.5 us back for EN's rising edge and found EN still high from before
+    the power-down. Fix: the window is an argument; the record uses the smaller of 0.5 us and half
+    the power-down.
+60. **Open: the model's THD reads 6 to 9 dB high** (`make model-thd`, typ; doc/model/thd.md keeps
+    the disagreeing points marked). Likely causes: the cubic fit of the level shift, and gm2 taken
+    constant over the swing.
+
 Bench faults met: `{vdd}` inside `.control` of a dc sweep is "Bad syntax" (fit.py writes the
 number); numpy 2 has no `np.trapz` (`np.trapezoid`).
