@@ -92,8 +92,12 @@ layout-png: layout
 # Not built yet (later issues); each stands in signoff/pending
 model:
 	@echo "make model: the Python model (model/) is not built yet; see signoff/pending" >&2; exit 1
-datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1
+
+# doc/datasheet.md and doc/img/*.png from the last sign-off runs of both
+# configurations (make signoff, signoff run signoff/fvf_core.toml) and the
+# comparison decks bench/port/*.sp, which it runs (~1 min of CPU)
+datasheet: netlist
+	python3 tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -40,5 +40,12 @@ if abs(op1.level_err_mv) gt 5
 else
   echo "vn_uvrms = $&vn_uvrms"
 end
+
+* noise density for the datasheet
+setplot new
+let frequency_hz  = real(noise1.frequency)
+let density_v_rthz = noise1.onoise_spectrum
+set wr_vecnames
+wrdata noise_wave.txt density_v_rthz
 .endc
 .end

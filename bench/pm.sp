@@ -117,5 +117,13 @@ else
   echo "gm_db = $&gm_db"
 end
 end
+
+* loop gain for the datasheet, from the coarse sweep
+setplot new
+let frequency_hz = real(ac2.frequency)
+let gain_db      = ac2.tdb
+let phase_deg    = ac2.tph
+set wr_vecnames
+wrdata pm_wave.txt gain_db phase_deg
 .endc
 .end

@@ -114,5 +114,16 @@ else
   echo "slew_vus = $&slew_vus"
   echo "slew_repeat_vus = $&slew_repeat_vus"
 end
+
+* waveform for the datasheet: 200 ns from 50 ns before each main
+* edge, on the 0.5 ns grid (index = time / 0.5 ns)
+linearize v(gate)
+set lin = $curplot
+setplot new
+let time_edge = {$lin}.time[3900,4300] - 2u
+let gate_rise = {$lin}.v(gate)[3900,4300]
+let gate_fall = {$lin}.v(gate)[9900,10300]
+set wr_vecnames
+wrdata step_wave.txt gate_rise gate_fall
 .endc
 .end

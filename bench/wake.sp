@@ -98,5 +98,16 @@ echo "start_y_v = $&start_y_v"
 echo "start_zdrv_v = $&start_zdrv_v"
 echo "pd_drift_mv = $&pd_drift_mv"
 echo "en_delay_ns = $&en_delay_ns"
+
+* waveform for the datasheet: 21.9 to 23.5 us on the 2 ns grid
+* (index = time / 2 ns)
+linearize v(ena) v(gatea)
+set lin = $curplot
+setplot new
+let time_wake = {$lin}.time[10950,11750] - 22u
+let gate_wake = {$lin}.v(gatea)[10950,11750]
+let en_wake   = {$lin}.v(ena)[10950,11750]
+set wr_vecnames
+wrdata wake_wave.txt gate_wake en_wake
 .endc
 .end
