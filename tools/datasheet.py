@@ -3,13 +3,13 @@
 # datasheet.py   doc/datasheet.md and its plots from the runs
 # ------------------------------------------------------------------------------
 import csv
+import hashlib
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +17,6 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -47,8 +46,9 @@ CORNERS = {
 }
 COLOURS = {"typ": "black", "slow": "tab:blue", "slow_hot": "tab:red", "fast": "tab:green"}
 
-# sources that a run must be newer than
-SOURCES = ["netlist/pleat_drive.spice", "layout/fvf_core.tcl", "xschem/*.sch"]
+# the netlists, and their sources, that a run must be newer than
+SOURCES = ["netlist/pleat_drive.spice", "build/netlist/*.spice", "xschem/*.sch",
+           "layout/fvf_core.tcl"]
 
 # what the comparison runs log when they are void
 BAD = ("Transient op started", "timestep too small", "simulation(s) aborted")
@@ -81,6 +81,11 @@ class Run:
         if not self.values or not {"row", "where", "value", "unit"} <= set(self.values[0]):
             fail(f"{values_csv.relative_to(ROOT)} has no rows or lacks row, where, value, unit")
         self.report = json.loads(report.read_text())
+        top_netlist = "netlist/pleat_drive.spice"
+        recorded = self.report.get("inputs", {}).get(top_netlist)
+        digest = hashlib.sha256((ROOT / top_netlist).read_bytes()).hexdigest()
+        if recorded and recorded != digest:
+            fail(f"the run of {config} simulated another {top_netlist}: rerun `signoff run {config}`")
         top = tomllib.loads((ROOT / config).read_text())
         locked = tomllib.loads((ROOT / top["include"]).read_text())
         self.locked = [dict(row, locked=True) for row in locked.get("spec", [])]
@@ -198,11 +203,6 @@ def need(figures, names, deck):
 
 
 # ---- plots -------------------------------------------------------------------
-
-def figure(rows=1, height=4.2, sharex=True):
-    fig, axes = plt.subplots(rows, 1 if rows else 1, figsize=(8, height), dpi=100, sharex=sharex)
-    return fig, np.atleast_1d(axes)
-
 
 def save(fig, name):
     IMG.mkdir(parents=True, exist_ok=True)
@@ -398,9 +398,6 @@ def row_worst(run, name):
     return found, row
 
 
-def run_date(run):
-    return time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(run.when))
-
 
 # ---- the datasheet -----------------------------------------------------------
 
@@ -417,8 +414,8 @@ def write(main, core, port):
 
     add("# pleat-drive datasheet\n")
     add(f"Written by `tools/datasheet.py` (`make datasheet`); edit the generator, not this file. "
-        f"Its figures come from the sign-off runs {main_cmd} (finished {run_date(main)}, verdict "
-        f"{main.report.get('verdict', '?')}) and {core_cmd} (finished {run_date(core)}, verdict "
+        f"Its figures come from the last sign-off runs {main_cmd} (verdict "
+        f"{main.report.get('verdict', '?')}) and {core_cmd} (verdict "
         f"{core.report.get('verdict', '?')}), and from the comparison decks in `bench/port/`, "
         f"which the generator runs itself (folders under `build/port/`).\n")
     if main.waves != main.spec:
@@ -467,7 +464,7 @@ def write(main, core, port):
     add(table(["parameter", "min", "typ", "max", "unit"], [
         ["supply VDD", "3.0", "3.3", "3.6", "V"],
         ["junction temperature", "-40", "27", "125", "C"],
-        ["bias current into IBIAS", "", "5", "", "uA"],
+        ["bias current drawn at IBIAS", "", "5", "", "uA"],
         ["gate level", "1.2", "", "2.4", "V"],
         ["gate capacitance (pass device and pad)", "", "15.0",
          f"16.5 (largest measured {number(cgate[0])}, {cgate[1]})", "pF"],
@@ -489,8 +486,8 @@ def write(main, core, port):
     head = ["parameter (row)", "limit", "typ", "worst (where)", "margin", "unit", "kind"]
     add(table(head, characteristic_lines(main)) + "\n")
     add(f"The drawn core has rows of its own, from {core_cmd} ({core.basis}); its DRC is "
-        f"{core.report['checks']['drc']['status']} and its LVS "
-        f"{core.report['checks']['lvs']['status']}.\n")
+        f"{core.report['checks']['drc']['status']}ed and its LVS "
+        f"{core.report['checks']['lvs']['status']}ed.\n")
     add(table(head, characteristic_lines(core)) + "\n")
 
     # 5
@@ -529,9 +526,10 @@ def write(main, core, port):
     add("## 7 Layout\n")
     add(f"The follower core fvf_core is drawn by the Magic script `layout/fvf_core.tcl` (kit "
         f"device generators, straps by coordinates); `make layout-png` draws the picture below "
-        f"from its GDS. Its bounding box is {number(area[0])} um2; DRC "
-        f"{core.report['checks']['drc']['status']}, LVS {core.report['checks']['lvs']['status']} "
-        f"and the extraction {core.report['checks']['pex']['status']} in {core_cmd}. Every bench "
+        f"from its GDS. Its bounding box is {number(area[0])} um2. In {core_cmd} the checks "
+        f"gave DRC: {core.report['checks']['drc']['status']}, LVS: "
+        f"{core.report['checks']['lvs']['status']}, extraction: "
+        f"{core.report['checks']['pex']['status']}. Every bench "
         f"of section 4 simulates its extracted netlist; the other four cells are not drawn and "
         f"carry estimated wire loads on their links to the core.\n")
     add("![Figure 7.1: fvf_core as drawn](img/fvf_core_layout.png)\n")
@@ -622,14 +620,15 @@ def porting(main, core, port):
         "from VDD to the gate at 2.4 V and 3.0 V (R10). The cascodes of the published current "
         "sources are gone where the rail cannot hold them: the IF source into Y is a single "
         "long device, and the bias has no VCP line.\n")
-    add(f"The node voltages below come from `bench/port/follower_op.sp` (operating point, gate "
-        f"set by the servo) at each corner; the lowest supply is at slow and slow_hot.\n")
+    add(f"The node voltages below, in volts, come from `bench/port/follower_op.sp` (operating "
+        f"point, gate set by the servo) at each corner; the supply is lowest at slow and "
+        f"slow_hot.\n")
     lines = []
     for (corner, vg), f in ops.items():
         lines.append([corner, vg, number(f["vin_v"]), number(f["vsg2_v"]), number(f["x_v"]),
                       number(f["zdrv_v"]), number(f["y_v"]), number(f["vsg1_v"]),
                       number(f["vsd1_v"]), number(f["vcn_v"])])
-    add(table(["corner", "gate (V)", "VIN", "VSG of MP2", "X", "ZDRV", "Y", "VSG of MP1",
+    add(table(["corner", "gate", "VIN", "VSG of MP2", "X", "ZDRV", "Y", "VSG of MP1",
                "VSD of MP1", "VCN"], lines) + "\n")
     add(f"At slow, gate 2.4 V, MP1 has {number(slow['vsd1_v'])} V from source to drain and X "
         f"sits at {number(slow['x_v'])} V. The headroom row (`headroom`: VDS - VDSsat of eight "
@@ -673,9 +672,10 @@ def porting(main, core, port):
         "not keep it. Its only cascode line, VCN (the fold's gate), comes from a self-cascode "
         "replica in bias_mirror: MNC 1.2u/1u on a triode foot MNT 0.9u/5.5u, fed by 1.5 uA "
         "from VBP, which puts VCN one VGS plus the foot's drop above VSS and tracks the corners. "
-        "A level shift would lift VCN and with it X, and X has no room: at the fast corner the "
-        "fold device MNF had 21 mV of margin until VCN was lowered by ~80 mV (doc/failures.md, "
-        "item 23). The large currents flow in the output devices, not through cascoded mirrors, "
+        "A level shift would lift VCN and with it X, and X has no room: it sits between the X "
+        "sink's VDSsat and ZDRV, which MN1's VGS holds at about 0.65 to 0.8 V; at the fast "
+        "corner the fold device MNF had 21 mV of margin until VCN was lowered by ~80 mV "
+        "(doc/failures.md, item 23). The large currents flow in the output devices, not through cascoded mirrors, "
         "so the published reason for M_LS does not arise. (bias_mirror's device named MLS is "
         "a switch that joins VBP to the IBIAS diode once the bias is present, not a level "
         "shift.)\n")
@@ -752,11 +752,16 @@ def porting(main, core, port):
     add(table(["gate (V)", "Cc enabled (V)", "Cc in power-down, parked (V)",
                "Cc in power-down, held (V)", "gate parked (V)", "gate, held (V)",
                "wake, parked (us)", "wake, held (us)"], lines) + "\n")
-    add("Holding Cc buys no wake time: the wake is set by the bias lines' start and the gate's "
-        "slew, and the class-AB follower recharges Cc within the slew. Holding it costs the "
-        "park: with the gate at VDD, MP2 is on (VIN stays low) and conducts from the gate into "
-        "the held X, so the gate is no longer parked at the supply, and the pass device "
-        "conducts in power-down. Figure 6.1 shows both wakes.\n")
+    spread = max(abs(f["wake_held_us"] - f["wake_parked_us"]) for f in pre.values())
+    low = min(f["gate_pd_held_v"] for f in pre.values())
+    add(f"Holding Cc buys no wake time: the two wakes differ by at most "
+        f"{1e3 * spread:.2g} ns. The wake is set by the start of the bias lines (about 0.16 us "
+        f"before the gate moves) and the settling that follows; the class-AB follower "
+        f"recharges Cc within the gate's slew. Holding it costs the park: with the gate at "
+        f"VDD, MP2 is on (VIN stays low) and conducts from the gate into the held X, so the "
+        f"fixture holds only part of Cc's charge and the parked gate sags to {number(low)} V "
+        f"instead of VDD, which leaves the pass device partly on in power-down. Figure 6.1 "
+        f"shows both wakes.\n")
     add("![Figure 6.1: wake with Cc parked and with Cc held](img/precharge.png)\n")
 
     # 6.7

@@ -52,13 +52,14 @@ xsvp   vsvp   gatep  pleat_servo vg={vg}
 rinp   vsvp   vinp   1k
 
 * H: Cc held charged (fixture); X held at its level from the op
+* until ENQ, when the fixture lets CB go
 xh     vdd    0      en   ibh  vinh  gateh  fbh  pleat_drive_hold vhold={vg}
 xldh   gateh  fbh    vdd  0  pleat_load
 xibh   ibh    0      pleat_ibias
 xsvh   vsvh   gateh  pleat_servo vg={vg}
 rinh   vsvh   vinh   1k
 vxh    xhold  0      {xop}
-sxh    xh.xcore.x    xhold  vdd  en  swhold
+sxh    xh.xcore.x    xhold  vdd  xh.enq  swhold
 .nodeset v(xsvp.nsv)={vg-1.0} v(xsvh.nsv)={vg-1.0}
 +        v(xp.xcore.w)=0.1 v(xp.xcore.x)=0.37
 +        v(xh.xcore.w)=0.1 v(xh.xcore.x)=0.37
