@@ -58,10 +58,12 @@ crossings: netlist
 pytest:
 	python3 -m pytest -q tests
 
-# the README's test command: netlists, the drawn core, own tests, then both sign-offs
+# the README's test command: netlists, the drawn core, own tests, both sign-offs,
+# then the datasheet from their runs
 test: netlist layout pytest
 	signoff run $(CORE)
 	signoff run $(CONFIG)
+	python3 tools/datasheet.py
 
 # the drawn core: layout/fvf_core.tcl in Magic -> build/layout/fvf_core.gds (always redrawn: 1 s)
 layout:

@@ -20,11 +20,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-try:
-    from measure import MeasureError, read_wrdata
-except ImportError:
-    sys.path.insert(0, str(ROOT / "tools"))
-    from measure_standin import MeasureError, read_wrdata
+from measure import MeasureError, read_wrdata
 
 DOC = ROOT / "doc" / "datasheet.md"
 IMG = ROOT / "doc" / "img"
@@ -232,13 +228,17 @@ def plot_wake(run):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=100, sharey=True)
     for axis, vg in zip(axes, ("1.2", "2.4")):
         for corner in CORNERS:
-            wave = run.wave("wake", f"{corner}_vg_{vg}", "wake_wave.txt", ["gate_wake"])
+            wave = run.wave("wake", f"{corner}_vg_{vg}", "wake_wave.txt",
+                            ["gate_wake", "en_wake"])
             axis.plot(1e6 * wave["scale"], wave["gate_wake"], color=COLOURS[corner], lw=1,
                       label=corner)
+            if corner == "typ":
+                axis.plot(1e6 * wave["scale"], wave["en_wake"], ":", color="grey", lw=1,
+                          label="EN pin, typ")
         axis.set_title(f"gate level {vg} V", fontsize=10)
-        axis.set_xlabel("time from EN rising (us)")
+        axis.set_xlabel("time from the EN driver's input edge (us)")
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("V(GATE) (V)")
+    axes[0].set_ylabel("V(GATE), V(EN) (V)")
     axes[1].legend(fontsize=8)
     save(fig, "wake.png")
 
@@ -289,7 +289,7 @@ def plot_precharge(port):
         axis.plot(t, wave["gate_parked"], color="black", lw=1, label="Cc parked with the gate")
         axis.plot(t, wave["gate_held"], "--", color="tab:red", lw=1, label="Cc held (fixture)")
         axis.set_title(f"typ, gate level {vg} V", fontsize=10)
-        axis.set_xlabel("time from EN rising (us)")
+        axis.set_xlabel("time from the EN driver's input edge (us)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V(GATE) (V)")
     axes[1].legend(fontsize=8)
@@ -620,9 +620,9 @@ def porting(main, core, port):
         "from VDD to the gate at 2.4 V and 3.0 V (R10). The cascodes of the published current "
         "sources are gone where the rail cannot hold them: the IF source into Y is a single "
         "long device, and the bias has no VCP line.\n")
-    add(f"The node voltages below, in volts, come from `bench/port/follower_op.sp` (operating "
-        f"point, gate set by the servo) at each corner; the supply is lowest at slow and "
-        f"slow_hot.\n")
+    add("The node voltages below, in volts, come from `bench/port/follower_op.sp` (operating "
+        "point, gate set by the servo) at each corner; the supply is lowest at slow and "
+        "slow_hot.\n")
     lines = []
     for (corner, vg), f in ops.items():
         lines.append([corner, vg, number(f["vin_v"]), number(f["vsg2_v"]), number(f["x_v"]),
@@ -651,7 +651,7 @@ def porting(main, core, port):
         "worst-case cap_cmim).\n")
     add(table(["corner", "gate (V)", "gm2 (uS)", "ro2 (MOhm)", "gm2 ro2", "CL/(gm2 ro2) (pF)"],
               cc_lines) + "\n")
-    add(f"The bound asks for at most {number(max(gains))} pF. pleat-drive uses Cc = 0.9 pF "
+    add(f"The bound comes to {number(max(gains))} pF at most. pleat-drive uses Cc = 0.9 pF "
         f"(cap_cmim 23.3 um square), many times more, because here the bound does not set Cc. "
         f"Cc is cascode (Ahuja) compensation: it runs from CB, tied to the gate, into the "
         f"low-impedance fold node X, not across a high-impedance node as in the published cell. "
@@ -692,11 +692,11 @@ def porting(main, core, port):
     rout_found, _ = row_worst(main, "rout")
     rout_typ = typical_text(main.got("rout"))
     add("### 6.4 Device lengths for output resistance\n")
-    add(f"The published output resistance is 1/(gm3 gm2 ro2 gm4 ro4) (section II.A): the loop "
-        f"gain around the gate divides the devices' own. Here the loop's DC gain comes from MP2 "
-        f"into the fold node X, so the lengths go where ro counts: the follower and the two "
-        f"current sources on the gain path; the output devices stay short for current. The "
-        f"table gives the lengths as netlisted from the cells (`build/netlist/`).\n")
+    add("The published output resistance is 1/(gm3 gm2 ro2 gm4 ro4) (section II.A): the loop "
+        "gain around the gate divides the devices' own. Here the loop's DC gain comes from MP2 "
+        "into the fold node X, so the lengths go where ro counts: the follower and the two "
+        "current sources on the gain path; the output devices stay short for current. The "
+        "table gives the lengths as netlisted from the cells (`build/netlist/`).\n")
     add(table(["device", "role", "W / L", "reason"], lines) + "\n")
     add(f"The DC output resistance, the larger of sourcing and sinking 200 uA (row rout, bench "
         f"`rout`), is {rout_typ} Ohm at typ and {number(rout_found[0])} Ohm at worst "
@@ -754,14 +754,14 @@ def porting(main, core, port):
                "wake, parked (us)", "wake, held (us)"], lines) + "\n")
     spread = max(abs(f["wake_held_us"] - f["wake_parked_us"]) for f in pre.values())
     low = min(f["gate_pd_held_v"] for f in pre.values())
-    add(f"Holding Cc buys no wake time: the two wakes differ by at most "
-        f"{1e3 * spread:.2g} ns. The wake is set by the start of the bias lines (about 0.16 us "
+    agree = ("agree within 1 ns" if spread < 1e-3 else f"differ by at most {1e3 * spread:.2g} ns")
+    add(f"Holding Cc buys no wake time: the two wakes {agree}. The wake is set by the start of the bias lines (about 0.16 us "
         f"before the gate moves) and the settling that follows; the class-AB follower "
         f"recharges Cc within the gate's slew. Holding it costs the park: with the gate at "
         f"VDD, MP2 is on (VIN stays low) and conducts from the gate into the held X, so the "
-        f"fixture holds only part of Cc's charge and the parked gate sags to {number(low)} V "
-        f"instead of VDD, which leaves the pass device partly on in power-down. Figure 6.1 "
-        f"shows both wakes.\n")
+        f"fixture holds only part of Cc's charge and the parked gate sags to {number(low)} V, "
+        f"{number(CORNERS['typ'][4] - low)} V below VDD, so that the pass device is no longer "
+        f"held off hard in power-down. Figure 6.1 shows both wakes.\n")
     add("![Figure 6.1: wake with Cc parked and with Cc held](img/precharge.png)\n")
 
     # 6.7

@@ -100,7 +100,7 @@ From the project's root, on a machine with the tools below and the IHP SG13G2 ki
 
 ```
 make typ      # the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step, its slew and overshoot
-make test     # the README's test command: xschem netlists, the drawn core, pytest, then both sign-offs
+make test     # the README's test command: xschem netlists, the drawn core, pytest, both sign-offs, the datasheet
 ```
 
 Also: `make wake CORNER=slow TEMP=-40` (an enable edge from power-down, gate parked at VDD: the time to
