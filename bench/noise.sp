@@ -43,7 +43,7 @@ end
 
 * noise density for the datasheet
 setplot new
-let frequency_hz  = real(noise1.frequency)
+let frequency_hz   = real(noise1.frequency)
 let density_v_rthz = noise1.onoise_spectrum
 set wr_vecnames
 wrdata noise_wave.txt density_v_rthz
