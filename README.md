@@ -14,8 +14,8 @@ every corner with the follower core fvf_core drawn (`layout/fvf_core.tcl`, DRC a
 extracted netlist in every bench; the other four cells are simulated from their schematics. The
 mismatch rows hold in all 30 samples. The enable input (a Schmitt trigger and a glitch filter) and
 the bias fail-safe (with a replica of the IBIAS pin's charge) hold against the review's cases G1 to G3
-at every corner. The datasheet is `doc/datasheet.md` (`make datasheet`). The Python model is not built yet, so the
-main sign-off ends SIGNOFF OPEN (see `signoff/pending`); the drawn core's own sign-off ends SIGNOFF
+at every corner. The datasheet is `doc/datasheet.md` (`make datasheet`). The Python model is not built
+yet, so the main sign-off ends SIGNOFF OPEN (see `signoff/pending`); the drawn core's own sign-off ends SIGNOFF
 PASS. Only SIGNOFF PASS is signed off.
 
 ## Block diagram
