@@ -58,10 +58,12 @@ crossings: netlist
 pytest:
 	python3 -m pytest -q tests
 
-# the README's test command: netlists, the drawn core, own tests, then both sign-offs
+# the README's test command: netlists, the drawn core, own tests, both sign-offs,
+# then the datasheet from their runs
 test: netlist layout pytest
 	signoff run $(CORE)
 	signoff run $(CONFIG)
+	python3 tools/datasheet.py
 
 # the drawn core: layout/fvf_core.tcl in Magic -> build/layout/fvf_core.gds (always redrawn: 1 s)
 layout:
@@ -115,9 +117,11 @@ model-wake-pd: netlist layout
 	signoff sim $(RECORDS) model_wake_pd --corner typ --samples 0; \
 	  status=$$?; cp $(RUNS).model_wake_pd/spec/model_wake_pd/typ/model_wake_pd.md doc/model/wake_pd.md && exit $$status
 
-# Not built yet (later issues); each stands in signoff/pending
-datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1
+# doc/datasheet.md and doc/img/*.png from the last sign-off runs of both
+# configurations (make signoff, signoff run signoff/fvf_core.toml) and the
+# comparison decks bench/port/*.sp, which it runs (~1 min of CPU)
+datasheet: netlist
+	python3 tools/datasheet.py
 
 clean:
 	rm -rf build
