@@ -545,12 +545,32 @@ def write(main, core, port):
         add(table(["row", "where", "value", "unit"],
                   [[v["row"], v["where"], number(float(v["value"])), v["unit"]] for v in numbers])
             + "\n")
+        add("The model's other figures beside the transistors' at each corner come from the same "
+            "run (the `model` bench's log at each corner, tabulated by `model/table.py`); the "
+            "transistors' figures are simulated with fvf_core extracted and the other cells from "
+            "their schematics.\n")
+        add(model_table(main.folder) + "\n")
     else:
         add(f"The model is pending: the row `model_wake` (figure `model.wake_err_pct`, at most "
             f"15 % at every corner) has no value in the run {main_cmd}; it stands in "
             f"`signoff/pending` until the `model` bench is built.\n")
 
     DOC.write_text("\n".join(out).rstrip() + "\n")
+
+
+def model_table(folder):
+    """the agreement table of model/table.py for one sign-off run"""
+    import contextlib
+    import io
+    import table as model_agreement
+    text = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(text):
+            model_agreement.main(folder)
+    except SystemExit as stop:
+        fail(f"the model's agreement table: {stop}")
+    lines = text.getvalue().splitlines()
+    return "\n".join(line for line in lines if line.startswith("|"))
 
 
 # ---- 6 porting ---------------------------------------------------------------
