@@ -679,7 +679,7 @@ def porting(main, core, port):
         f"the fold's pole gm_F/(Cc + C_X), and the slew of X: the fold must carry "
         f">= 1.4 x 35 V/us x Cc = 44 uA on a rising edge (row fold_peak: "
         f"{number(fold_found[0])} uA at worst, {fold_found[1]}, {core.config}). A larger Cc "
-        f"(1.33 to 2.1 pF) was tried and cost phase or gain margin (doc/failures.md, item 21); "
+        f"(1.33 to 2.1 pF) was tried and cost phase or gain margin (Design failures, item 21); "
         f"a Miller Cc from Y ran the gate to the rails after each step (item 1). The phase "
         f"margin row holds at {number(row_worst(main, 'phase_margin')[0][0])} deg at worst.\n")
 
@@ -695,7 +695,7 @@ def porting(main, core, port):
         "A level shift would lift VCN and with it X, and X has no room: it sits between the X "
         "sink's VDSsat and ZDRV, which MN1's VGS holds at about 0.65 to 0.8 V; at the fast "
         "corner the fold device MNF had 21 mV of margin until VCN was lowered by ~80 mV "
-        "(doc/failures.md, item 23). The large currents flow in the output devices, not through cascoded mirrors, "
+        "(Design failures, item 23). The large currents flow in the output devices, not through cascoded mirrors, "
         "so the published reason for M_LS does not arise. (bias_mirror's device named MLS is "
         "a switch that joins VBP to the IBIAS diode once the bias is present, not a level "
         "shift.)\n")
@@ -728,7 +728,7 @@ def porting(main, core, port):
         "copy of the sourcing device's current is compared with a reference, and the "
         "difference feeds the diode that the sinking device mirrors. Its peak sink current is "
         "the mirror ratio times the reference, and raising the ratio starves the diode at rest "
-        "and puts its pole below the loop's crossover (doc/failures.md, item 2: 3 V/us on the "
+        "and puts its pole below the loop's crossover (Design failures, item 2: 3 V/us on the "
         "falling edge). pleat-drive drives MN1 from cm_inverter's floating class-AB pair "
         "(MPC and MNC between Y and ZDRV, rest currents set by translinear replicas), which "
         "passes the fold's current to ZDRV and, on a falling edge, lifts ZDRV as far as its "
@@ -789,7 +789,7 @@ def porting(main, core, port):
     add("### 6.7 The rising edge: class-AB drive of the compensation node\n")
     add("In the published cell, and in a plain port of it, the rising edge is class A at the "
         "compensation node: the X sink must absorb Cc's current while the fold still pulls IF, "
-        "so the gate rises at (I_X - IF)/Cc, about 14 to 20 V/us here (doc/failures.md, "
+        "so the gate rises at (I_X - IF)/Cc, about 14 to 20 V/us here (Design failures, "
         "item 18). pleat-drive adds a class-AB X sink driven by the loop's own error: MP2S "
         "(MP2/6) senses the follower's current into the diode MND; MNM (2.5 x MND) holds the "
         "node W low against the threshold source MPW (3 uA, 0.6 of a VBP unit) while MP2 keeps "
