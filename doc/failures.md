@@ -360,5 +360,18 @@ Figures from `python3 -m pytest -q tests` unless noted.
     the disagreeing points marked). Likely causes: the cubic fit of the level shift, and gm2 taken
     constant over the swing.
 
+61. **Part of a waveform would not write** (the datasheet's plot tables). With `set wr_singlescale`
+    ngspice refused the slices ("different lengths") and wrote nothing; without it, it padded the
+    table to all 18,002 points. Fix: the slices are copied into a new plot (`setplot new`), where the
+    first vector becomes the scale.
+62. **The precharge comparison's first fixture woke from VDD** (`bench/port/precharge.sp`, typ). Its
+    hold on X was released by the EN pin ~0.16 us before the fixture released CB, so the gate
+    returned to VDD before the loop started. Fix: X's hold is released by the macro's internal
+    enable ENQ, like CB.
+63. **Holding Cc near its operating voltage lets the parked gate sag** (finding of that comparison,
+    typ). With X held low and the gate parked, MP2 conducts from the gate into X: the gate sags
+    0.44 V below VDD and Cc keeps only 0.52 of its 0.86 V, while the wake is the same within 1 ns.
+    This supports parking both plates of Cc with the gate.
+
 Bench faults met: `{vdd}` inside `.control` of a dc sweep is "Bad syntax" (fit.py writes the
 number); numpy 2 has no `np.trapz` (`np.trapezoid`).
