@@ -550,6 +550,13 @@ def write(main, core, port):
             "transistors' figures are simulated with fvf_core extracted and the other cells from "
             "their schematics.\n")
         add(model_table(main.folder) + "\n")
+        add("The model's wake-up time is the only figure that a row judges. Its slew reads high: "
+            "on the rising edge it leaves out node X's own capacitance and MP1's limit, and on the "
+            "falling edge it takes MN1's current with Y parked at VDD, an upper bound. Its noise "
+            "reads high because it sums the noise of the two bias lines as uncorrelated. The "
+            "model's long records, THD against amplitude and frequency, the noise spectrum and the "
+            "wake against the power-down time before it, each beside a few transistor runs, are "
+            "in `doc/model/` (`make model-thd`, `make model-noise`, `make model-wake-pd`, typ).\n")
     else:
         add(f"The model is pending: the row `model_wake` (figure `model.wake_err_pct`, at most "
             f"15 % at every corner) has no value in the run {main_cmd}; it stands in "

@@ -1,8 +1,6 @@
 # pleat-drive datasheet
 
-Written by `tools/datasheet.py` (`make datasheet`); edit the generator, not this file. Its figures come from the last sign-off runs `signoff run signoff/pleat_drive.toml` (verdict OPEN) and `signoff run signoff/fvf_core.toml` (verdict PASS), and from the comparison decks in `bench/port/`, which the generator runs itself (folders under `build/port/`).
-
-The curves of section 5 come from a separate run of the same netlists, `signoff sim signoff/pleat_drive.toml step wake pm noise --corner typ,slow,slow_hot,fast --samples 0 -j 2 --out build/signoff/ds_sim`.
+Written by `tools/datasheet.py` (`make datasheet`); edit the generator, not this file. Its figures come from the last sign-off runs `signoff run signoff/pleat_drive.toml` (verdict PASS) and `signoff run signoff/fvf_core.toml` (verdict PASS), and from the comparison decks in `bench/port/`, which the generator runs itself (folders under `build/port/`).
 
 ## 1 The design
 
@@ -84,9 +82,9 @@ The table below lists every row of the specification, then the project's own row
 | Power-down current, bench bias current off, pass device excluded (`pd_current`) | <= 200 nA | - | 8.062 (fast) | 191.9 nA (96 %) | nA | specification |
 | Phase margin of the follower loop, gate at 1.2 V and at 2.4 V (`phase_margin`) | >= 45 deg | 62.32 to 66.6 | 59.07 (fast vg=1.2) | 14.07 deg (31 %) | deg | specification |
 | DC output resistance, larger of sourcing and sinking 200 uA (`rout`) | <= 100 Ohm | 4.118 to 4.14 | 19.61 (fast vg=1.2) | 80.39 Ohm (80 %) | Ohm | specification |
-| Python model against the transistors: wake-up time error (`model_wake`) | <= 15 % | - | not measured | - | % | specification |
+| Python model against the transistors: wake-up time error (`model_wake`) | <= 15 % | 0.5881 | 0.7408 (fast) | 14.26 % (95 %) | % | specification |
 | Gate noise 10 kHz to 10 MHz, .noise estimate (`noise`) | <= 300 uVrms | 243.7 | 243.7 (typ) | 56.31 uVrms (19 %) | uVrms | specification, stretch |
-| THD of a 1 Vpp, 10 kHz gate swing (`thd`) | <= -40 dB | -51.98 | -51.98 (typ) | 11.98 dB (30 %) | dB | specification, stretch |
+| THD of a 1 Vpp, 10 kHz gate swing (`thd`) | <= -40 dB | -80.08 | -80.08 (typ) | 40.08 dB (100 %) | dB | specification, stretch |
 | Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) (`shift_error`) | none | -33.36 to 28.22 | -33.36 (typ, 3sigma of 50 samples) | - | mV | specification, report |
 | Start-up from the dead bias state: GATE within 20 mV of vg (R6) (`live`) | >= 1 | 1 | 1 (typ vg=1.2) | 0 (0 %) |  | project |
 | Worst VDS - VDSsat of the key devices (R4) (`headroom`) | >= 50 mV | 117.2 to 117.3 | 99.59 (fast vg=2.4) | 49.59 mV (99 %) | mV | project |
@@ -119,21 +117,21 @@ The drawn core has rows of its own, from `signoff run signoff/fvf_core.toml` (fv
 
 ## 5 Typical curves
 
-Each curve below is a small wrdata table that a bench wrote in its run folder during `signoff sim signoff/pleat_drive.toml step wake pm noise --corner typ,slow,slow_hot,fast --samples 0 -j 2 --out build/signoff/ds_sim`, read with `model/measure.py`; the benches simulate fvf_core extracted from its layout, the other four cells from their schematics. The figures quoted with them come from `signoff run signoff/pleat_drive.toml`.
+Each curve below is a small wrdata table that a bench wrote in its run folder during `signoff run signoff/pleat_drive.toml`, read with `model/measure.py`; the benches simulate fvf_core extracted from its layout, the other four cells from their schematics. The figures quoted with them come from `signoff run signoff/pleat_drive.toml`.
 
-Figure 5.1 shows the gate step 1.2 -> 2.4 -> 1.2 V through 1 kOhm with 2 ns input edges at every corner (bench `step`, `build/signoff/ds_sim/spec/step/CORNER/step_wave.txt`). The slower edge's slew is 38.4 V/us at worst (slow_hot).
+Figure 5.1 shows the gate step 1.2 -> 2.4 -> 1.2 V through 1 kOhm with 2 ns input edges at every corner (bench `step`, `build/signoff/pleat_drive/spec/step/CORNER/step_wave.txt`). The slower edge's slew is 38.4 V/us at worst (slow_hot).
 
 ![Figure 5.1: gate step, both edges, every corner](img/step.png)
 
-Figure 5.2 shows the wake from power-down with the gate parked at VDD, at gate levels 1.2 and 2.4 V and every corner (bench `wake`, macro A, `build/signoff/ds_sim/spec/wake/CORNER_vg_VG/wake_wave.txt`). The wake to within 20 mV takes 0.5551 us at worst (slow_hot vg=1.2).
+Figure 5.2 shows the wake from power-down with the gate parked at VDD, at gate levels 1.2 and 2.4 V and every corner (bench `wake`, macro A, `build/signoff/pleat_drive/spec/wake/CORNER_vg_VG/wake_wave.txt`). The wake to within 20 mV takes 0.5551 us at worst (slow_hot vg=1.2).
 
 ![Figure 5.2: wake from power-down](img/wake.png)
 
-Figure 5.3 shows the loop gain T of the follower loop, broken at FB by a Tian probe, at gate 1.2 and 2.4 V, at typ and at fast, the corner of the smallest phase margin (59.07 deg, fast vg=1.2); bench `pm`, coarse sweep, `build/signoff/ds_sim/spec/pm/CORNER_vg_VG/pm_wave.txt`.
+Figure 5.3 shows the loop gain T of the follower loop, broken at FB by a Tian probe, at gate 1.2 and 2.4 V, at typ and at fast, the corner of the smallest phase margin (59.07 deg, fast vg=1.2); bench `pm`, coarse sweep, `build/signoff/pleat_drive/spec/pm/CORNER_vg_VG/pm_wave.txt`.
 
 ![Figure 5.3: loop gain and phase](img/loop.png)
 
-Figure 5.4 shows the gate noise density at typ, gate 1.8 V, input through 1 kOhm (bench `noise`, `build/signoff/ds_sim/spec/noise/typ/noise_wave.txt`); 10 kHz to 10 MHz it integrates to 243.7 uVrms. The specification asks for this estimate on the schematic; the run simulates fvf_core extracted from its layout, the other four cells from their schematics.
+Figure 5.4 shows the gate noise density at typ, gate 1.8 V, input through 1 kOhm (bench `noise`, `build/signoff/pleat_drive/spec/noise/typ/noise_wave.txt`); 10 kHz to 10 MHz it integrates to 243.7 uVrms. The specification asks for this estimate on the schematic; the run simulates fvf_core extracted from its layout, the other four cells from their schematics.
 
 ![Figure 5.4: gate noise density, typ](img/noise.png)
 
@@ -175,11 +173,11 @@ The published design needs Cc > CL/(gm2 ro2) (section II.B, after its references
 | fast | 1.2 | 58.41 | 4.438 | 259.2 | 0.06366 |
 | fast | 2.4 | 58.7 | 10.76 | 631.4 | 0.02613 |
 
-The bound comes to 0.06366 pF at most. pleat-drive uses Cc = 0.9 pF (cap_cmim 23.3 um square), many times more, because here the bound does not set Cc. Cc is cascode (Ahuja) compensation: it runs from CB, tied to the gate, into the low-impedance fold node X, not across a high-impedance node as in the published cell. What sets it is the crossover gm2/Cc (about 9 MHz at slow_hot), which must stay below the fold's pole gm_F/(Cc + C_X), and the slew of X: the fold must carry >= 1.4 x 35 V/us x Cc = 44 uA on a rising edge (row fold_peak: 46.86 uA at worst, slow, signoff/fvf_core.toml). A larger Cc (1.33 to 2.1 pF) was tried and cost phase or gain margin (doc/failures.md, item 21); a Miller Cc from Y ran the gate to the rails after each step (item 1). The phase margin row holds at 59.07 deg at worst.
+The bound comes to 0.06366 pF at most. pleat-drive uses Cc = 0.9 pF (cap_cmim 23.3 um square), many times more, because here the bound does not set Cc. Cc is cascode (Ahuja) compensation: it runs from CB, tied to the gate, into the low-impedance fold node X, not across a high-impedance node as in the published cell. What sets it is the crossover gm2/Cc (about 9 MHz at slow_hot), which must stay below the fold's pole gm_F/(Cc + C_X), and the slew of X: the fold must carry >= 1.4 x 35 V/us x Cc = 44 uA on a rising edge (row fold_peak: 46.86 uA at worst, slow, signoff/fvf_core.toml). A larger Cc (1.33 to 2.1 pF) was tried and cost phase or gain margin (Design failures, item 21); a Miller Cc from Y ran the gate to the rails after each step (item 1). The phase margin row holds at 59.07 deg at worst.
 
 ### 6.3 The level-shift transistor of the cascode bias
 
-The published V-I converter adds a level-shift transistor M_LS and a current source to its cascoded current mirrors (section II.C), so that the cascode voltage grows by one VGS and the mirrors keep their saturation at large class-AB currents. pleat-drive does not keep it. Its only cascode line, VCN (the fold's gate), comes from a self-cascode replica in bias_mirror: MNC 1.2u/1u on a triode foot MNT 0.9u/5.5u, fed by 1.5 uA from VBP, which puts VCN one VGS plus the foot's drop above VSS and tracks the corners. A level shift would lift VCN and with it X, and X has no room: it sits between the X sink's VDSsat and ZDRV, which MN1's VGS holds at about 0.65 to 0.8 V; at the fast corner the fold device MNF had 21 mV of margin until VCN was lowered by ~80 mV (doc/failures.md, item 23). The large currents flow in the output devices, not through cascoded mirrors, so the published reason for M_LS does not arise. (bias_mirror's device named MLS is a switch that joins VBP to the IBIAS diode once the bias is present, not a level shift.)
+The published V-I converter adds a level-shift transistor M_LS and a current source to its cascoded current mirrors (section II.C), so that the cascode voltage grows by one VGS and the mirrors keep their saturation at large class-AB currents. pleat-drive does not keep it. Its only cascode line, VCN (the fold's gate), comes from a self-cascode replica in bias_mirror: MNC 1.2u/1u on a triode foot MNT 0.9u/5.5u, fed by 1.5 uA from VBP, which puts VCN one VGS plus the foot's drop above VSS and tracks the corners. A level shift would lift VCN and with it X, and X has no room: it sits between the X sink's VDSsat and ZDRV, which MN1's VGS holds at about 0.65 to 0.8 V; at the fast corner the fold device MNF had 21 mV of margin until VCN was lowered by ~80 mV (Design failures, item 23). The large currents flow in the output devices, not through cascoded mirrors, so the published reason for M_LS does not arise. (bias_mirror's device named MLS is a switch that joins VBP to the IBIAS diode once the bias is present, not a level shift.)
 
 VCN sits at 1.091 V and X at 0.3364 V at typ, gate 1.2 V (`bench/port/follower_op.sp`); the headroom row's worst margin is 99.59 mV (fast vg=2.4).
 
@@ -202,7 +200,7 @@ The DC output resistance, the larger of sourcing and sinking 200 uA (row rout, b
 
 ### 6.5 The sink driver
 
-In the published cell the sinking device is driven by a current-mirror inverter: a copy of the sourcing device's current is compared with a reference, and the difference feeds the diode that the sinking device mirrors. Its peak sink current is the mirror ratio times the reference, and raising the ratio starves the diode at rest and puts its pole below the loop's crossover (doc/failures.md, item 2: 3 V/us on the falling edge). pleat-drive drives MN1 from cm_inverter's floating class-AB pair (MPC and MNC between Y and ZDRV, rest currents set by translinear replicas), which passes the fold's current to ZDRV and, on a falling edge, lifts ZDRV as far as its clamp MZC allows.
+In the published cell the sinking device is driven by a current-mirror inverter: a copy of the sourcing device's current is compared with a reference, and the difference feeds the diode that the sinking device mirrors. Its peak sink current is the mirror ratio times the reference, and raising the ratio starves the diode at rest and puts its pole below the loop's crossover (Design failures, item 2: 3 V/us on the falling edge). pleat-drive drives MN1 from cm_inverter's floating class-AB pair (MPC and MNC between Y and ZDRV, rest currents set by translinear replicas), which passes the fold's current to ZDRV and, on a falling edge, lifts ZDRV as far as its clamp MZC allows.
 
 The table below compares the two at typ from `bench/port/sink_driver.sp`: Y is forced from its rest value (2.498 V, the macro at gate 1.8 V) up to VDD, and each driver feeds a copy of MN1 (4u/0.5u) with its drain at 2.4 V. The current-mirror inverter is a comparison fixture written in the deck (sense MP1/10, diode ratio 6), its reference set to 4.9 uA so that its MN1 rests at the pair's current.
 
@@ -230,7 +228,7 @@ Holding Cc buys no wake time: the two wakes agree within 1 ns. The wake is set b
 
 ### 6.7 The rising edge: class-AB drive of the compensation node
 
-In the published cell, and in a plain port of it, the rising edge is class A at the compensation node: the X sink must absorb Cc's current while the fold still pulls IF, so the gate rises at (I_X - IF)/Cc, about 14 to 20 V/us here (doc/failures.md, item 18). pleat-drive adds a class-AB X sink driven by the loop's own error: MP2S (MP2/6) senses the follower's current into the diode MND; MNM (2.5 x MND) holds the node W low against the threshold source MPW (3 uA, 0.6 of a VBP unit) while MP2 keeps more than about 0.6 of its rest current; when a rising input cuts MP2's current below that, W rises and MNB (9 x the diode MNW) sinks up to ~30 uA from X, off at rest.
+In the published cell, and in a plain port of it, the rising edge is class A at the compensation node: the X sink must absorb Cc's current while the fold still pulls IF, so the gate rises at (I_X - IF)/Cc, about 14 to 20 V/us here (Design failures, item 18). pleat-drive adds a class-AB X sink driven by the loop's own error: MP2S (MP2/6) senses the follower's current into the diode MND; MNM (2.5 x MND) holds the node W low against the threshold source MPW (3 uA, 0.6 of a VBP unit) while MP2 keeps more than about 0.6 of its rest current; when a rising input cuts MP2's current below that, W rises and MNB (9 x the diode MNW) sinks up to ~30 uA from X, off at rest.
 
 The core's row fold_peak (signoff/fvf_core.toml, bench `core`) measures the fold current with the X sink at its peak, VIN 1.2 V above balance, against >= 1.4 x 35 V/us x Cc = 44 uA; the drawn and extracted core gives, by corner:
 
@@ -251,4 +249,27 @@ The follower core fvf_core is drawn by the Magic script `layout/fvf_core.tcl` (k
 
 ## 8 The model
 
-The model is pending: the row `model_wake` (figure `model.wake_err_pct`, at most 15 % at every corner) has no value in the run `signoff run signoff/pleat_drive.toml`; it stands in `signoff/pending` until the `model` bench is built.
+The Python model in `model/` (`make model`) is fitted at each corner from block runs and set against the transistors; the table below gives its rows from `signoff run signoff/pleat_drive.toml`.
+
+| row | where | value | unit |
+|---|---|---|---|
+| model_wake | typ | 0.5881 | % |
+| model_wake | slow | 0.3089 | % |
+| model_wake | slow_hot | 0.1571 | % |
+| model_wake | fast | 0.7408 | % |
+
+The model's other figures beside the transistors' at each corner come from the same run (the `model` bench's log at each corner, tabulated by `model/table.py`); the transistors' figures are simulated with fvf_core extracted and the other cells from their schematics.
+
+| figure | unit | typ model | typ transistors | slow model | slow transistors | slow_hot model | slow_hot transistors | fast model | fast transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| model_wake (row) | % | 0.5881 |  | 0.3089 |  | 0.1571 |  | 0.7408 |  |
+| wake, vg 1.2 V | us | 0.4247 | 0.4272 | 0.4054 | 0.4062 | 0.5544 | 0.5553 | 0.4905 | 0.4941 |
+| wake, vg 2.4 V | us | 0.4243 | 0.4264 | 0.405 | 0.4062 | 0.5538 | 0.5539 | 0.49 | 0.4934 |
+| slew, slower edge | V/us | 59.1 | 43.68 | 52.11 | 40.42 | 54.21 | 38.4 | 67.8 | 48.34 |
+| slew, rising | V/us | 59.1 | 43.68 | 52.11 | 40.42 | 54.21 | 38.4 | 67.8 | 48.34 |
+| slew, falling | V/us | 104.2 | 73.84 | 95.35 | 72.4 | 62.2 | 46.24 | 93.76 | 63.78 |
+| level shift, vg 1.2 V | mV | 988.1 | 989 | 1066 | 1067 | 1000 | 1002 | 896.5 | 897.5 |
+| level shift, vg 2.4 V | mV | 986.1 | 986.8 | 1064 | 1065 | 998.2 | 999 | 893.9 | 894.8 |
+| noise 10 kHz to 10 MHz | uVrms | 290.2 | 243.7 | 244.4 | 203 | 337.4 | 289.9 | 343.5 | 304.2 |
+
+The model's wake-up time is the only figure that a row judges. Its slew reads high: on the rising edge it leaves out node X's own capacitance and MP1's limit, and on the falling edge it takes MN1's current with Y parked at VDD, an upper bound. Its noise reads high because it sums the noise of the two bias lines as uncorrelated. The model's long records, THD against amplitude and frequency, the noise spectrum and the wake against the power-down time before it, each beside a few transistor runs, are in `doc/model/` (`make model-thd`, `make model-noise`, `make model-wake-pd`, typ).
