@@ -57,9 +57,10 @@ The table below lists the findings in the order the reviews made them.
      - high
      - Cc into X is recharged by the follower's class-AB current; CB and Y parked at VDD; Y and
        ZDRV excursion limits in cm_inverter
-     - wake and wake_duty (`wake`, vg 1.2 and 2.4 V); model_wake (not built yet)
-     - wake 0.41 to 0.56 us (worst slow_hot, vg 1.2 V), wake_duty equal; model_wake not built yet
-       (pending)
+     - wake and wake_duty (`wake`, vg 1.2 and 2.4 V); model_wake (`model`: the model's five
+       terms from block runs against the transistors' wake)
+     - wake 0.41 to 0.56 us (worst slow_hot, vg 1.2 V), wake_duty equal; model_wake 0.16 to
+       0.74 %
    * - R4
      - headroom at Y is tightest at fast and slow_hot
      - MP1's VSG near VT at ff 125 C leaves the IF source no room
@@ -308,11 +309,14 @@ The run that fills the table also reports the following.
 - The level-shift error under mismatch (shift_error, 50 samples at typ) spans -33.4 to +28.2 mV
   (mean +- 3 sigma), untrimmed. The plan's design target of 3 sigma <= 10 mV is not met; it is no
   limit of the specification.
-- The stretch rows hold at typ: gate noise 243.7 uVrms (limit 300) and THD -52.0 dB (limit -40).
+- The stretch rows hold at typ: gate noise 243.7 uVrms (limit 300) and THD -80.1 dB (limit -40;
+  -52.0 dB before the thd bench stopped measuring its own DC: Design failures, item 58).
 - The drawn core's own sign-off (`signoff run signoff/fvf_core.toml`) passes: DRC, LVS and
   extraction clean, fold_peak 46.9 to 50.0 uA at the four corners, area 2552 um2 against the
   plan's 20,000 um2. Its planted layout fault follower_well_on_vdd is caught by LVS.
-- The main sign-off's faults check passes: no_classab_sink fails the slew row and low_loop_gain
-  fails the rout row.
-- The sign-off stays open only for model_wake, whose model and bench are later work, as
-  `signoff/pending` lists with the model, its measurement tests and the datasheet.
+- The main sign-off's faults check passes: no_classab_sink fails the slew row, low_loop_gain
+  fails the rout row, and cc_oversized (Cc at four times its area) fails the slew row.
+- Both sign-offs end SIGNOFF PASS, and `signoff/pending` is empty.
+- Known weak points with no row, recorded in Design failures: a 50 ns EN-low pulse at fast wakes
+  with 192 mV of undershoot (item 48); losing the reference while enabled dips the gate by 236 to
+  376 mV before it parks (item 49); the model's THD reads 6 to 9 dB high (item 60).
