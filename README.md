@@ -131,7 +131,7 @@ make layout-png   # doc/img/fvf_core_layout.png
 
 Tools:
 - ngspice 45 (with the kit's OSDI models), xschem (netlists the leaf cells), Magic (draws and extracts
-  the core), GNU make, Python 3.11 with pytest, numpy, scipy and klayout;
+  the core), GNU make, Python 3.11 with pytest, numpy, scipy, matplotlib and klayout;
 - `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 
