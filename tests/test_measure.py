@@ -25,26 +25,10 @@ spec.loader.exec_module(make_cases)
 
 # ---- case files --------------------------------------------------------------
 
-def test_case_files_match_their_generator(tmp_path):
-    make_cases.write_cases(tmp_path)
-    written = sorted(p.name for p in tmp_path.iterdir())
-    committed = sorted(p.name for p in CASES.iterdir()
-                       if p.suffix in (".raw", ".txt", ".sp"))
-    assert written == committed
-    for name in written:
-        fresh, kept = tmp_path / name, CASES / name
-        try:
-            fresh_plots = measure.read_raw(fresh) if name.endswith(".raw") else None
-        except MeasureError:
-            fresh_plots = None
-        if fresh_plots is None:
-            assert fresh.read_bytes()[:200] == kept.read_bytes()[:200], name
-            assert fresh.stat().st_size == kept.stat().st_size, name
-            continue
-        kept_plots = measure.read_raw(kept)
-        assert list(fresh_plots) == list(kept_plots), name
-        for vector in fresh_plots:
-            assert np.allclose(fresh_plots[vector], kept_plots[vector], rtol=1e-12), name
+@pytest.fixture(scope="module", autouse=True)
+def case_files():
+    """The cases, written afresh into tests/cases/ (git ignores them)."""
+    make_cases.write_cases(CASES)
 
 
 # ---- time constants ----------------------------------------------------------

@@ -325,7 +325,8 @@ Figures from `python3 -m pytest -q tests` unless noted.
 
 50. **Generated test cases missing from git.** The `*.raw` rule of `.gitignore` left every generated
     raw case out of the commit; the tests passed in the worktree only because the files were on
-    disk. Fix: `!tests/cases/*.raw`, checked on a clean clone.
+    disk. First fix: `!tests/cases/*.raw`, checked on a clean clone. Final fix: the cases are
+    waveforms and are not committed; the tests write them into `tests/cases/` at each run.
 51. **A real raw file refused.** ngspice `-r` leaves the imaginary part of a complex frequency scale
     unset (4.7e-310 seen), and an early check that the scale is real refused it. Fix: only the real
     part of a complex scale is read.
