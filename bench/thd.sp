@@ -32,13 +32,15 @@ tran 50n 600u 0 100n
 * two periods settle; four on a uniform 50 ns grid
 linearize v(gate)
 let t   = time
-let sel = (t ge 200u)*(t lt 600u)
-let n   = mean(sel)
+let g   = v(gate)
 let w   = 2*pi*10e3
 
-* DC removed: the window can miss its first sample (7999 of 8000), and 1.8 V of
-* DC then leaks into every harmonic (-52 dB where the gate holds -80 dB)
-let g   = v(gate) - mean(sel*v(gate))/n
+* Window edges half a step off the grid: on it, rounding lost the first of
+* the 8000 samples and 1.8 V of DC leaked into every harmonic.
+let sel = (t gt 199.975u)*(t lt 599.975u)
+let n   = mean(sel)
+let window_samples = n*length(t)
+echo "window_samples = $&window_samples"
 
 * harmonics 2 to 9 at exact multiples of 10 kHz
 let h1  = 2/n*sqrt(mean(sel*g*cos(w*t))^2 + mean(sel*g*sin(w*t))^2)

@@ -352,7 +352,9 @@ Figures from `python3 -m pytest -q tests` unless noted.
 58. **The thd bench measured its own DC** (found by the `make model-thd` spot check, typ, 1 Vpp,
     10 kHz). Its four-period window held 7999 of 8000 samples (`t ge 200u` lost the first to
     rounding), so the 1.8 V DC leaked into every harmonic: -52 dB read where the gate holds -80 dB.
-    Fix: the window's mean is removed before the harmonic sums; `thd` now reads -80.1 dB at typ.
+    First fix: the window's mean removed before the harmonic sums (a workaround). Fix: the window's
+    edges sit half a step off the sample grid, and the bench prints its sample count (8000);
+    `thd` reads -80.1 dB at typ (`signoff sim signoff/pleat_drive.toml thd --corner typ`).
 59. **A window start before the power-down** (`make model-wake-pd`, 0.1 us power-down). The model's
     enable-delay search looked 0.5 us back for EN's rising edge and found EN still high from before
     the power-down. Fix: the window is an argument; the record uses the smaller of 0.5 us and half
