@@ -314,7 +314,10 @@ sten_*.sp, enpulse*.sp).
     parks (review: 392 mV at slow_hot). Unchanged in substance: the replica is held off once ENQ is
     high, and the dip comes from the bias lines sagging before BOK falls.
 
-Bench faults met: ngspice reads a subcircuit parameter named `ln` as the logarithm (the trial Schmitt
+Bench faults met: bias_mirror's check deck (`make crossings`) fell back to a transient operating
+point at ss_3v6_m40, ff_3v6_m40 and ff_wcs_3v6_m40: its threshold case had EN high and the
+reference diode at zero current at t = 0. It now starts from power-down (EN rises at 1 us) with
+10 nA in the reference. ngspice reads a subcircuit parameter named `ln` as the logarithm (the trial Schmitt
 deck stopped); two `signoff sim` runs of one bench share their output folder (`--out` for each); the
 first en_glitch and en_ramp decks used `{vg}` with no row to set it (their rows now set vg 1.2 and
 2.4 V); the first en_ramp counted the parked gate after the EN ramp began as 2 V of overshoot.
