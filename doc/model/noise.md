@@ -3,6 +3,8 @@
 
 # Gate noise density, model and transistors
 
+The model's figures come from the Python model (model/pleat_model.py) with parameters fitted from block runs at this corner; the transistor figures are simulations with fvf_core extracted from its layout and the other four cells from their schematics.
+
 ## 1. Spectrum
 
 The table below gives the gate's noise density at 1.8 V and typ: the model's (MP2 and the X sink, fitted white plus flicker, over gm2, with the bias lines VBN and VBP through their gain to the gate, all under the loop's closed-loop pole at 11.94 MHz) against one .noise run of the whole macro (fvf_core as signoff simulates it). A frequency where they differ by more than a factor of 2 is marked DISAGREES.

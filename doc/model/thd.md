@@ -3,6 +3,8 @@
 
 # THD against amplitude and frequency, model and transistors
 
+The model's figures come from the Python model (model/pleat_model.py) with parameters fitted from block runs at this corner; the transistor figures are simulations with fvf_core extracted from its layout and the other four cells from their schematics.
+
 ## 1. Model
 
 The table below gives the model's THD (harmonics 2 to 9, dB) of the gate at 1.8 V and typ, for a sine of the given peak-to-peak amplitude on the servo's held VIN. The model solves g = v_in + s(g) - Z_out(f) C(g) dg/dt by harmonic balance: s(g) is a cubic through the model's level shift Vth + sqrt(2 I2 / beta) fitted at 9 gate levels, Z_out(f) = 1 / (gm2 A(f)) with the loop gain 64.6 dB rolling off to its crossover 11.94 MHz, and C(g) the load fixture's capacitance.

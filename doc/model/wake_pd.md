@@ -3,6 +3,8 @@
 
 # Wake time against the power-down before it, model and transistors
 
+The model's figures come from the Python model (model/pleat_model.py) with parameters fitted from block runs at this corner; the transistor figures are simulations with fvf_core extracted from its layout and the other four cells from their schematics.
+
 ## 1. Wake after a power-down
 
 The table below gives the wake time (EN pin edge to the gate within 20 mV of its final level) after EN was low for the given time, at typ. The model starts the gate and Y where its park block run (the clamp, the park switches, the load and Y's capacitance, the core off) has them when ENB falls, and the bias lines where their block run for that power-down leaves them; the transistors are the whole macro (bench/wake.sp's macro A). A point where the model is more than 15 % away is marked DISAGREES.
