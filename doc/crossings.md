@@ -5,7 +5,8 @@ check deck (`bench/cells/BLOCK_check.sp`, the block alone with ideal bias lines)
 each crossing of the specification's ranges, one ngspice run per deck and crossing. These
 runs are outside CI and outside sign-off; the sign-off corners are typ, slow, slow_hot, fast.
 The passives reach these checks through bias_mirror's kick capacitors and fvf_core's own
-capacitors only; the other decks load their cells with ideal capacitors.
+capacitors only; the other decks load their cells with ideal capacitors. Every deck
+simulates its cell's schematic netlist (`build/netlist/`, from xschem), not the drawn core.
 
 ## 1 Crossings
 
