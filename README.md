@@ -67,7 +67,7 @@ their schematics. Rerun both sign-offs and the script to refresh it.
 | rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 4.14 (vg=1.2), 4.118 (vg=2.4) | 19.61 Ohm (fast vg=1.2) | met | fvf_core extracted, other cells schematic |
 | model_wake: Python model against the transistors: wake-up time error | <= 15 % | 0.5881 | 0.7408 % (fast) | met | fvf_core extracted, other cells schematic |
 | noise: Gate noise 10 kHz to 10 MHz, .noise estimate | <= 300 uVrms (stretch) | 243.7 | 243.7 uVrms (typ) | met (stretch) | fvf_core extracted, other cells schematic |
-| thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -80.08 | -80.08 dB (typ) | met (stretch) | fvf_core extracted, other cells schematic |
+| thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -80.1 | -80.1 dB (typ) | met (stretch) | fvf_core extracted, other cells schematic |
 | shift_error: Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) | none (report) (stretch) | -33.36 (3sigma of 50 samples), 28.22 (3sigma of 50 samples) | -33.36 mV (typ, 3sigma of 50 samples) | measured (stretch) | fvf_core extracted, other cells schematic |
 | live: Start-up from the dead bias state: GATE within 20 mV of vg (R6) | >= 1 | 1 (vg=1.2), 1 (vg=2.4) | 1 (typ vg=1.2) | met | fvf_core extracted, other cells schematic |
 | headroom: Worst VDS - VDSsat of the key devices (R4) | >= 50 mV | 117.3 (vg=1.2), 117.2 (vg=2.4) | 99.59 mV (fast vg=2.4) | met | fvf_core extracted, other cells schematic |

@@ -84,7 +84,7 @@ The table below lists every row of the specification, then the project's own row
 | DC output resistance, larger of sourcing and sinking 200 uA (`rout`) | <= 100 Ohm | 4.118 to 4.14 | 19.61 (fast vg=1.2) | 80.39 Ohm (80 %) | Ohm | specification |
 | Python model against the transistors: wake-up time error (`model_wake`) | <= 15 % | 0.5881 | 0.7408 (fast) | 14.26 % (95 %) | % | specification |
 | Gate noise 10 kHz to 10 MHz, .noise estimate (`noise`) | <= 300 uVrms | 243.7 | 243.7 (typ) | 56.31 uVrms (19 %) | uVrms | specification, stretch |
-| THD of a 1 Vpp, 10 kHz gate swing (`thd`) | <= -40 dB | -80.08 | -80.08 (typ) | 40.08 dB (100 %) | dB | specification, stretch |
+| THD of a 1 Vpp, 10 kHz gate swing (`thd`) | <= -40 dB | -80.1 | -80.1 (typ) | 40.1 dB (100 %) | dB | specification, stretch |
 | Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) (`shift_error`) | none | -33.36 to 28.22 | -33.36 (typ, 3sigma of 50 samples) | - | mV | specification, report |
 | Start-up from the dead bias state: GATE within 20 mV of vg (R6) (`live`) | >= 1 | 1 | 1 (typ vg=1.2) | 0 (0 %) |  | project |
 | Worst VDS - VDSsat of the key devices (R4) (`headroom`) | >= 50 mV | 117.2 to 117.3 | 99.59 (fast vg=2.4) | 49.59 mV (99 %) | mV | project |
