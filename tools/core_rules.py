@@ -141,9 +141,10 @@ def main(argv):
 
     distance = tie_distance(layout, cell)
     if distance is None:
-        print("lu_b_um = 0  (no N+ Activ outside NWell)")
+        print(f"lu_b_um = 0  (no N+ Activ outside NWell; limit <= {LU_B_UM:g}: met)")
     else:
-        print(f"lu_b_um = {distance:.3f}")
+        verdict = "met" if distance <= LU_B_UM else "VIOLATED"
+        print(f"lu_b_um = {distance:.3f}  (limit <= {LU_B_UM:g}: {verdict})")
         if distance > LU_B_UM:
             failed.append(f"LU.b: N+ Activ {distance:.3f} um from a substrate tie (at most {LU_B_UM})")
 
@@ -153,10 +154,12 @@ def main(argv):
             spaces = wide_spaces(layout, cell, layer, wider, run, max(2 * least, 1.0))
             label = f"{name}_space_w{wider:g}_um"
             if not spaces:
-                print(f"{label} = none  (no wide line with a neighbour within reach)")
+                print(f"{label} = none  (no wide line with a neighbour within reach; "
+                      f"limit >= {least:g}: met)")
                 continue
             smallest = min(spaces)
-            print(f"{label} = {smallest:.3f}")
+            verdict = "met" if smallest >= least - 1e-6 else "VIOLATED"
+            print(f"{label} = {smallest:.3f}  (limit >= {least:g}: {verdict})")
             if smallest < least - 1e-6:
                 failed.append(f"{name}: {smallest:.3f} um beside a line wider than {wider:g} um "
                               f"over a run above {run:g} um (at least {least})")
