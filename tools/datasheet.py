@@ -63,9 +63,6 @@ class Run:
         self.spec = self.waves = self.folder / "spec"
         self.waves_cmd = f"`signoff run {config}`"
         values_csv, report = self.spec / "values.csv", self.folder / "report.json"
-        for path in (values_csv, self.spec / "table.md", report):
-            if not path.is_file():
-                fail(f"{path.relative_to(ROOT)} is missing: run `signoff run {config}` first")
         newest = max((p for pattern in SOURCES for p in ROOT.glob(pattern)),
                      key=lambda p: p.stat().st_mtime)
         self.when = values_csv.stat().st_mtime
@@ -109,6 +106,17 @@ class Run:
             return read_wrdata(path, names)
         except MeasureError as error:
             fail(str(error))
+
+
+def missing_runs(runs):
+    """Each sign-off run whose spec table or report is not there, as its command."""
+    missing = []
+    for config, folder, _ in runs:
+        files = [ROOT / folder / "spec" / "values.csv", ROOT / folder / "spec" / "table.md",
+                 ROOT / folder / "report.json"]
+        if not all(path.is_file() for path in files):
+            missing.append(f"`signoff run {config}`")
+    return missing
 
 
 def worse(row, a, b):
@@ -815,6 +823,10 @@ def porting(main, core, port):
 # ---- main --------------------------------------------------------------------
 
 def main(argv):
+    missing = missing_runs([MAIN, CORE])
+    if missing:
+        fail("the datasheet is written from sign-off runs that are not there; run "
+             + " and ".join(missing) + " first (make signoff runs every configuration)")
     main_run, core_run = Run(*MAIN), Run(*CORE)
 
     # --waves FOLDER COMMAND: the curves from another run of the same netlists
