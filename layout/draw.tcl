@@ -9,7 +9,6 @@ set unit_gap    0.35    ;# diffusion gap inside a matched group
 set device_gap  0.6     ;# diffusion gap between devices, and to ties
 set tie_w       0.36    ;# tie diffusion width
 set well_over   0.62    ;# n-well beyond P+ and tie diffusion (NW.c1)
-set well_space  2.0     ;# FB well to VDD well (NW.b1: 1.8)
 set lane_pitch  0.8     ;# m3 lanes 0.3 wide, 0.5 apart: less coupling
 set lane_w      0.3
 set row_clear   1.0     ;# diffusion edge to the nearest lane

@@ -31,6 +31,10 @@ set cc             {   23.3   23.3       }   ;# cap_cmim, top plate CB, bottom X
 
 source layout/draw.tcl
 
+# ---- rules of this cell -------------------------------------------------------------------
+
+set well_space  2.0     ;# FB well to VDD well (NW.b1: 1.8)
+
 # ---- the cell -----------------------------------------------------------------------------
 
 proc draw {} {
