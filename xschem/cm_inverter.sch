@@ -272,12 +272,3 @@ C {lab_wire.sym} -1500 -340 0 0 {name=l15 sig_type=std_logic lab=ENL}
 C {lab_wire.sym} -650 -340 0 0 {name=l16 sig_type=std_logic lab=VBPC}
 C {lab_wire.sym} 230 -340 0 0 {name=l17 sig_type=std_logic lab=VBNC}
 C {lab_wire.sym} -230 -280 0 0 {name=l18 sig_type=std_logic lab=ZDRV}
-C {sg13g2_pr/cap_cpara.sym} 1000 100 0 0 {name=PYL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 1 {name=l301 lab=Y}
-C {lab_pin.sym} 1000 130 0 1 {name=l302 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1150 100 0 0 {name=PZL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1150 70 0 1 {name=l303 lab=ZDRV}
-C {lab_pin.sym} 1150 130 0 1 {name=l304 lab=VSS}
-T {PYL, PZL  estimated wire loads
-of the links to the drawn core,
-until this cell is drawn (review G5)} 1000 170 0 0 0.2 0.2 {}

@@ -87,12 +87,3 @@ C {lab_pin.sym} 660 -220 0 0 {name=p10 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 300 0 2 0 {name=p11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 0 2 0 {name=p12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=p13 sig_type=std_logic lab=ENB}
-C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=PCBL model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 70 0 1 {name=l301 lab=CB}
-C {lab_pin.sym} 900 130 0 1 {name=l302 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1050 100 0 0 {name=PGL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1050 70 0 1 {name=l303 lab=GATE}
-C {lab_pin.sym} 1050 130 0 1 {name=l304 lab=VSS}
-T {PCBL, PGL  estimated wire loads
-of the links to the drawn core,
-until this cell is drawn (review G5)} 900 170 0 0 0.2 0.2 {}
