@@ -664,10 +664,10 @@ N 840 1580 840 1610 {lab=ENQ}
 C {lab_pin.sym} 840 1610 0 1 {name=l165 sig_type=std_logic lab=ENQ}
 T {0.36 pF kick, ENQ to VCN: lifts VCN to
 ~1.25 V on its 0.5 pF load (1.5 uA branch).} 930 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 440 1850 0 0 {name=CFN
+C {sg13g2_pr/cap_cmim.sym} 440 1850 0 0 {name=CFN1
 model=cap_cmim
-w=36u
-l=36u
+w=30u
+l=21.6u
 m=1
 spiceprefix=X
 }
@@ -677,6 +677,17 @@ T {CFN  VBN noise filter, ~2 pF
 the X sink copies VBN 5.5 times:
 gate noise 313 -> 244 uVrms (typ),
 wake +0.1 us} 500 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 440 2150 0 0 {name=CFN2
+model=cap_cmim
+w=30u
+l=21.6u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 440 2120 0 1 {name=l203 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 440 2180 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {CFN's second plate: 36u x 36u of area
+in two, the kit draws 30u at most} 500 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -900 0 0 {name=MPE1
 l=1u
 w=1u
