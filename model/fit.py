@@ -357,11 +357,26 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def macro_drawn():
+    """True when the simulated netlist holds the whole macro, extracted flat."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return re.search(r"^\.subckt\s+pleat_drive\s", text, re.M | re.I) is not None
+
+
+def for_netlist(text):
+    """The drawn macro replaces the top netlist; its inner nets are flat (xcore.x is xcore_x)."""
+    if not macro_drawn():
+        return text
+    text = text.replace(f".include {ROOT}/netlist/pleat_drive.spice\n", "")
+    return re.sub(r"\bxdut\.(x[a-z0-9]+)\.", r"xdut.\1_", text)
+
+
 def run(name, text, parameters=""):
     """Write DIR/name/name.sp, run ngspice there, return the folder and its printed figures."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    text = for_netlist(text)
     if parameters:
         text = text.replace(".control", parameters + "\n.control", 1)
     (folder / f"{name}.sp").write_text(text)

@@ -2,10 +2,10 @@
 * pleat_drive.spice   Class-AB gate-drive buffer, top level (hand-written)
 *------------------------------------------------------------------------------
 
-* Nominal level shift V(GATE) - V(VIN), typ, vg 1.8 V, no mismatch: 0.9877 V
-* (`signoff sim signoff/pleat_drive.toml shift --corner typ --samples 0`);
-* make typ offsets its input step by it.
-.param pleat_vshift = 0.988
+* Nominal level shift V(GATE) - V(VIN), typ, vg 1.8 V, no mismatch, whole macro
+* extracted: 0.9848 V (`signoff sim signoff/pleat_drive.toml shift --corner typ
+* --samples 0`); make typ offsets its input step by it.
+.param pleat_vshift = 0.985
 
 .subckt pleat_drive VDD VSS EN IBIAS VIN GATE FB
 

@@ -11,13 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 README = ROOT / "README.md"
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
-# configuration, its run's spec folder, the netlists its benches simulate
-RUNS = [
-    ("signoff/pleat_drive.toml", "build/signoff/pleat_drive/spec",
-     "fvf_core extracted, other cells schematic"),
-    ("signoff/fvf_core.toml", "build/signoff/fvf_core/spec",
-     "fvf_core drawn and extracted"),
-]
+# every configuration, the main one first, and its run's spec folder
+MAIN = "signoff/pleat_drive.toml"
 
 
 def fail(message):
@@ -27,13 +22,46 @@ def fail(message):
 
 # ---- inputs ------------------------------------------------------------------
 
-def spec_rows(config):
+def configurations():
+    found = sorted(p for p in (ROOT / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
+    names = [str(p.relative_to(ROOT)) for p in found]
+    if MAIN not in names:
+        fail(f"{MAIN} is missing")
+    names.remove(MAIN)
+    return [MAIN] + names
+
+
+def read_config(config):
     try:
         top = tomllib.loads((ROOT / config).read_text())
         locked = tomllib.loads((ROOT / top["include"]).read_text())
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         fail(f"cannot read {config}: {error}")
+    return top, locked
+
+
+def spec_rows(top, locked):
     return locked.get("spec", []) + top.get("spec", [])
+
+
+def netlists(top):
+    """Which netlists the configuration's benches simulate, from its layout keys."""
+    cells = top.get("library", {}).get("cells", [])
+    if "layout" in top.get("library", {}):
+        drawn = list(cells)
+    else:
+        drawn = [c["name"] for c in top.get("cell", []) if "layout" in c]
+    if "pleat_drive" in drawn:
+        return "whole macro extracted"
+    if drawn and set(drawn) >= set(cells):
+        return " and ".join(drawn) + " drawn and extracted"
+    if drawn:
+        return ", ".join(drawn) + " extracted, other cells schematic"
+    return "schematic"
+
+
+def spec_dir(config, top):
+    return ROOT / "build" / "signoff" / top.get("name", Path(config).stem) / "spec"
 
 
 def run_tables(spec_dir):
@@ -87,8 +115,12 @@ def table_line(row, values, status, basis, where_from):
             got.append((float(value["value"]), value["where"]))
         except ValueError:
             fail(f"{where_from}: row {name} at {value['where']} has no number: {value['value']!r}")
-    typical = [f"{v:.4g}" + (f" ({w.split(' ', 1)[1]})" if " " in w else "")
-               for v, w in got if w.split(" ")[0].rstrip(",") == "typ"]
+    at_typ = [(v, w) for v, w in got if w.split(" ")[0].rstrip(",") == "typ"]
+    if row.get("samples") and not row.get("statistic") and at_typ:
+        least, greatest = min(v for v, _ in at_typ), max(v for v, _ in at_typ)
+        typical = [f"least {least:.4g}, greatest {greatest:.4g} ({len(at_typ)} samples)"]
+    else:
+        typical = [f"{v:.4g}" + (f" ({w.split(' ', 1)[1]})" if " " in w else "") for v, w in at_typ]
     if got:
         worst_value, worst_where = got[0]
         for other in got[1:]:
@@ -108,10 +140,12 @@ def main(argv):
     check = "--check" in argv
     lines = ["| Row | Limit | Value at typ | Worst (where) | Status | Netlists |",
              "|---|---|---|---|---|---|"]
-    for config, spec_dir, basis in RUNS:
-        values, status = run_tables(ROOT / spec_dir)
-        for row in spec_rows(config):
-            lines.append(table_line(row, values, status, basis, spec_dir))
+    for config in configurations():
+        top, locked = read_config(config)
+        folder = spec_dir(config, top)
+        values, status = run_tables(folder)
+        for row in spec_rows(top, locked):
+            lines.append(table_line(row, values, status, netlists(top), folder))
     block = "\n".join(lines)
 
     text = README.read_text() if README.exists() else ""
