@@ -72,9 +72,9 @@ cell-checks: netlist
 	ln -sfn ../../bench build/cells/bench
 	for d in bench/cells/*_check.sp; do echo "== $$d"; (cd build/cells && PDK=ihp-sg13g2 ngspice -b $$d) | grep -E '^[a-z_0-9]+ += ' || exit 1; done
 
-# each block's check deck once at each crossing of the specification's ranges
-# (outside CI): writes doc/crossings.md
-crossings: netlist
+# each block's check deck once at each crossing of the specification's ranges, on the
+# drawn cell's extraction (outside CI): writes doc/crossings.md
+crossings: netlist layout
 	python3 tools/crossings.py
 
 # the project's own tests of its measurement and log code

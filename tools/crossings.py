@@ -119,9 +119,48 @@ def prepare(block, crossing):
     return run
 
 
+# Blocks whose check deck cannot run on the extraction, and why; they run on the schematic.
+ON_SCHEMATIC = {
+    "fvf_core": "its check deck reads device currents and saturation margins by the schematic's "
+                "device names (xd2.xmnb and the like), which the extraction renumbers",
+}
+
+
+def extracted(block):
+    return ROOT / "build" / "extracted" / f"{block}.spice"
+
+
+def netlist_of(block):
+    if block in ON_SCHEMATIC:
+        return f"`build/netlist/{block}.spice` (schematic)"
+    return f"`build/extracted/{block}.spice` (extracted)"
+
+
+def extract(block):
+    """The drawn cell's extraction, written by signoff from its own configuration."""
+    command = ["signoff", "extract", f"signoff/{block}.toml", block]
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if proc.returncode != 0 or not extracted(block).is_file():
+        print(f"crossings: `{' '.join(command)}` failed:\n{proc.stdout}{proc.stderr}", file=sys.stderr)
+        return False
+    return True
+
+
 def simulate(block, crossing, bad):
     run = prepare(block, crossing)
     deck = f"bench/cells/{block}_check.sp"
+    if block in ON_SCHEMATIC:
+        return run_deck(block, crossing, bad, run, deck)
+    text = (ROOT / deck).read_text()
+    schematic = f".include build/netlist/{block}.spice"
+    if schematic not in text:
+        return block, crossing, {}, [f"{deck} has no line '{schematic}'"]
+    deck = "check.sp"
+    (run / deck).write_text(text.replace(schematic, f".include {extracted(block)}", 1))
+    return run_deck(block, crossing, bad, run, deck)
+
+
+def run_deck(block, crossing, bad, run, deck):
     env = dict(os.environ, PDK="ihp-sg13g2")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     proc = subprocess.run(["ngspice", "-b", deck], cwd=run, env=env,
@@ -188,8 +227,10 @@ def write_doc(results):
         "each crossing of the specification's ranges, one ngspice run per deck and crossing. These",
         "runs are outside CI and outside sign-off; the sign-off corners are typ, slow, slow_hot, fast.",
         "The passives reach these checks through bias_mirror's kick capacitors and fvf_core's own",
-        "capacitors only; the other decks load their cells with ideal capacitors. Every deck",
-        "simulates its cell's schematic netlist (`build/netlist/`, from xschem), not the drawn core.",
+        "capacitors only; the other decks load their cells with ideal capacitors. A deck simulates",
+        "its drawn cell's extraction (`build/extracted/BLOCK.spice`, written by `signoff extract",
+        "signoff/BLOCK.toml BLOCK` from the cell's layout) unless its section says otherwise; each",
+        "section names the netlist it simulated.",
         "",
         "## 1 Crossings",
         "",
@@ -216,8 +257,10 @@ def write_doc(results):
             "",
             f"## {number} {block}",
             "",
-            f"The figures below are printed by `bench/cells/{block}_check.sp`; a budget, where the plan",
-            "sets one, is given with its source, and a figure outside it is marked MISS.",
+            f"The figures below are printed by `bench/cells/{block}_check.sp` on {netlist_of(block)}; a",
+            "budget, where the plan sets one, is given with its source, and a figure outside it is",
+            "marked MISS." + (f" It runs on the schematic because {ON_SCHEMATIC[block]}."
+                              if block in ON_SCHEMATIC else ""),
             "",
             "| figure | budget | " + " | ".join(names) + " | source of the budget |",
             "|---|---|" + "---|" * len(names) + "---|",
@@ -278,6 +321,8 @@ def main(argv):
             return 2
         if not (ROOT / "build" / "netlist" / f"{block}.spice").exists():
             print(f"crossings: build/netlist/{block}.spice is missing (make netlist)", file=sys.stderr)
+            return 2
+        if block not in ON_SCHEMATIC and not extract(block):
             return 2
     crossings = args.crossings.split(",")
     for name in crossings:

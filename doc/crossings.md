@@ -5,8 +5,10 @@ check deck (`bench/cells/BLOCK_check.sp`, the block alone with ideal bias lines)
 each crossing of the specification's ranges, one ngspice run per deck and crossing. These
 runs are outside CI and outside sign-off; the sign-off corners are typ, slow, slow_hot, fast.
 The passives reach these checks through bias_mirror's kick capacitors and fvf_core's own
-capacitors only; the other decks load their cells with ideal capacitors. Every deck
-simulates its cell's schematic netlist (`build/netlist/`, from xschem), not the drawn core.
+capacitors only; the other decks load their cells with ideal capacitors. A deck simulates
+its drawn cell's extraction (`build/extracted/BLOCK.spice`, written by `signoff extract
+signoff/BLOCK.toml BLOCK` from the cell's layout) unless its section says otherwise; each
+section names the netlist it simulated.
 
 ## 1 Crossings
 
@@ -24,41 +26,43 @@ the passives with the opposite transistors; typ is the reference.
 
 ## 2 bias_mirror
 
-The figures below are printed by `bench/cells/bias_mirror_check.sp`; a budget, where the plan
-sets one, is given with its source, and a figure outside it is marked MISS.
+The figures below are printed by `bench/cells/bias_mirror_check.sp` on `build/extracted/bias_mirror.spice` (extracted); a
+budget, where the plan sets one, is given with its source, and a figure outside it is
+marked MISS.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
 | start_vbp_mv | <= 10 | 0 | 0 | 0 | 0 | 0 | 0 | architecture 4: parked at its rail |
-| start_vbn_mv | <= 10 | 3.015e-06 | 9.163e-09 | 0.0005254 | 2.047e-05 | 0.0002048 | 2.047e-05 | architecture 4: parked at its rail |
-| start_vcn_mv | <= 10 | 9.097e-07 | 6.131e-09 | 0.0001595 | 6.144e-06 | 6.195e-05 | 6.144e-06 | architecture 4: parked at its rail |
-| idd_en_ua |  | 12.75 | 13.05 | 12.48 | 13.45 | 12.28 | 13.45 |  |
+| start_vbn_mv | <= 10 | 9.991e-07 | 1.1e-08 | 0.0004002 | 6.323e-06 | 0.000203 | 6.323e-06 | architecture 4: parked at its rail |
+| start_vcn_mv | <= 10 | 3.104e-07 | 1.005e-08 | 0.0001247 | 1.903e-06 | 6.215e-05 | 1.903e-06 | architecture 4: parked at its rail |
+| idd_en_ua |  | 12.79 | 13.1 | 12.5 | 13.51 | 12.3 | 13.51 |  |
 | ibias_ua |  | 5.279 | 5.324 | 5.237 | 5.392 | 5.191 | 5.392 |  |
-| idd_bias_ua | <= 10 | 7.47 | 7.726 | 7.24 | 8.053 | 7.087 | 8.053 | architecture 4: <= 10 uA besides IBIAS |
-| i_pu_ua |  | 5.264 | 5.297 | 5.234 | 5.372 | 5.18 | 5.372 |  |
-| i_nu_ua |  | 5.335 | 5.354 | 5.321 | 5.463 | 5.24 | 5.463 |  |
-| vbp_v |  | 2.386 | 2.589 | 2.219 | 2.701 | 2.11 | 2.701 |  |
-| vbn_v |  | 0.8267 | 0.9082 | 0.7214 | 0.8082 | 0.8206 | 0.8082 |  |
-| vcn_v |  | 1.091 | 1.149 | 1.032 | 1.037 | 1.148 | 1.037 |  |
-| vcn_margin_mv |  | 46.33 | 50.67 | 44.01 | 47.34 | 49.38 | 47.34 |  |
-| settle_vbp_pct |  | 8.886 | 10.1 | 9.514 | 4.118 | 4.955 | 10.5 |  |
-| settle_vbn_pct |  | -73.24 | -79.4 | -58.03 | -44.67 | -88.18 | -30.23 |  |
-| settle_err_pct | <= 0.5 | **73.24 MISS** | **79.4 MISS** | **58.03 MISS** | **44.67 MISS** | **88.18 MISS** | **30.23 MISS** | failures 14 (R11): within 0.5 % at 0.3 us |
-| settle_vcn_mv |  | 18.37 | 55.19 | -28.01 | 32.58 | -130.4 | 94.97 |  |
-| t_enb_ns |  | 158.2 | 160 | 162.9 | 142.1 | 164.6 | 160 |  |
-| t_enq_ns |  | 157.5 | 159.3 | 162.1 | 141.7 | 163.6 | 159.5 |  |
-| t_settle_us |  | 0.7692 | 0.7743 | 0.7641 | 0.6163 | 0.9074 | 0.5888 |  |
-| ipd_na | <= 25 | 0.009153 | 0.000379 | 2.352 | 0.06681 | 0.4539 | 0.06679 | architecture 4: <= 25 nA in power-down |
-| ipd_drift_na |  | -0.0002589 | -6.112e-05 | 0 | -0.0001053 | -0.0002965 | -0.0001034 |  |
-| ibias_pd_na |  | 0.0004539 | 4.26e-06 | 0.1917 | 0.003522 | 0.033 | 0.003522 |  |
-| detect_on_pct |  | 12.04 | 16.06 | 8.418 | 19.72 | 7.346 | 19.72 |  |
-| detect_off_pct |  | 7.193 | 10.3 | 4.244 | 13.45 | 3.067 | 13.4 |  |
-| enq_pin_low_v |  | 0.000856 | 0.0008463 | 0.0008625 | 0.001011 | 0.0007488 | 0.0009872 |  |
+| idd_bias_ua | <= 10 | 7.51 | 7.778 | 7.265 | 8.113 | 7.108 | 8.113 | architecture 4: <= 10 uA besides IBIAS |
+| i_pu_ua |  | 5.216 | 5.24 | 5.199 | 5.304 | 5.152 | 5.304 |  |
+| i_nu_ua |  | 5.267 | 5.199 | 5.331 | 5.311 | 5.248 | 5.311 |  |
+| vbp_v |  | 2.387 | 2.591 | 2.221 | 2.703 | 2.111 | 2.703 |  |
+| vbn_v |  | 0.8251 | 0.9047 | 0.7217 | 0.805 | 0.8208 | 0.805 |  |
+| vcn_v |  | 1.096 | 1.156 | 1.037 | 1.044 | 1.152 | 1.044 |  |
+| vcn_margin_mv |  | 52.6 | 59.77 | 47.11 | 56.63 | 52.04 | 56.63 |  |
+| settle_vbp_pct |  | 12.37 | 15.23 | 12.39 | 6.078 | 5.039 | 16.39 |  |
+| settle_vbn_pct |  | -86.4 | -91.51 | -72.7 | -62.67 | -94.9 | -47.24 |  |
+| settle_err_pct | <= 0.5 | **86.4 MISS** | **91.51 MISS** | **72.7 MISS** | **62.67 MISS** | **94.9 MISS** | **47.24 MISS** | failures 14 (R11): within 0.5 % at 0.3 us |
+| settle_vcn_mv |  | -10.24 | 39.17 | -70.71 | 22.72 | -193.1 | 99.48 |  |
+| t_enb_ns |  | 181.8 | 183.4 | 187.5 | 164.2 | 191.2 | 182.2 |  |
+| t_enq_ns |  | 181.1 | 182.7 | 186.7 | 163.8 | 190.1 | 181.7 |  |
+| t_settle_us |  | 0.816 | 0.8158 | 0.8216 | 0.6567 | 0.9667 | 0.638 |  |
+| ipd_na | <= 25 | 0.004028 | 9.744e-05 | 2.227 | 0.02056 | 0.4566 | 0.02055 | architecture 4: <= 25 nA in power-down |
+| ipd_drift_na |  | -5.341e-05 | 1.893e-06 | -6e-06 | 9.6e-07 | -0.0003972 | 1.28e-06 |  |
+| ibias_pd_na |  | 0.0002528 | 3.675e-05 | 0.1805 | 0.001123 | 0.03283 | 0.001123 |  |
+| detect_on_pct |  | 12.14 | 16.14 | 8.549 | 19.75 | 7.516 | 19.76 |  |
+| detect_off_pct |  | 6.853 | 9.969 | 3.902 | 13.3 | 2.693 | 13.22 |  |
+| enq_pin_low_v |  | 0.003997 | 0.003762 | 0.003844 | 0.004353 | 0.003671 | 0.004071 |  |
 
 ## 3 fvf_core
 
-The figures below are printed by `bench/cells/fvf_core_check.sp`; a budget, where the plan
-sets one, is given with its source, and a figure outside it is marked MISS.
+The figures below are printed by `bench/cells/fvf_core_check.sp` on `build/netlist/fvf_core.spice` (schematic); a
+budget, where the plan sets one, is given with its source, and a figure outside it is
+marked MISS. It runs on the schematic because its check deck reads device currents and saturation margins by the schematic's device names (xd2.xmnb and the like), which the extraction renumbers.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
@@ -77,28 +81,30 @@ sets one, is given with its source, and a figure outside it is marked MISS.
 
 ## 4 cm_inverter
 
-The figures below are printed by `bench/cells/cm_inverter_check.sp`; a budget, where the plan
-sets one, is given with its source, and a figure outside it is marked MISS.
+The figures below are printed by `bench/cells/cm_inverter_check.sp` on `build/extracted/cm_inverter.spice` (extracted); a
+budget, where the plan sets one, is given with its source, and a figure outside it is
+marked MISS.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
-| mp1_rest_ua |  | 26.93 | 27.72 | 26.02 | 29.14 | 25.25 | 29.14 |  |
-| mn1_rest_ua |  | 14.43 | 15.22 | 13.52 | 16.64 | 12.75 | 16.64 |  |
-| mp1_rest_min_ua |  | 25.51 | 25.96 | 24.95 | 27.21 | 24.25 | 27.21 |  |
-| mn1_rest_min_ua |  | 13.01 | 13.46 | 12.45 | 14.71 | 11.75 | 14.71 |  |
-| idd_q_ua | <= 6 | 5.117 | 5.163 | 5.085 | 5.226 | 5.034 | 5.226 | architecture 4: <= 6 uA quiescent |
+| mp1_rest_ua |  | 29.72 | 32.73 | 27.45 | 34.77 | 26.46 | 34.77 |  |
+| mn1_rest_ua |  | 17.22 | 20.23 | 14.95 | 22.27 | 13.96 | 22.27 |  |
+| mp1_rest_min_ua |  | 28.1 | 30.54 | 26.3 | 32.35 | 25.39 | 32.35 |  |
+| mn1_rest_min_ua |  | 15.6 | 18.04 | 13.8 | 19.86 | 12.89 | 19.86 |  |
+| idd_q_ua | <= 6 | 5.168 | 5.225 | 5.121 | 5.298 | 5.063 | 5.298 | architecture 4: <= 6 uA quiescent |
 | y_min_v |  | 1.196 | 1.351 | 1.069 | 1.583 | 0.8445 | 1.583 |  |
 | mp1_vsg_max_v |  | 2.104 | 2.249 | 1.931 | 2.017 | 2.155 | 2.017 |  |
 | mp1_peak_ma | >= 0.644 | 1.195 | 1.439 | 0.8383 | 1.542 | 0.764 | 1.542 | R10: 35 V/us x (16.5 + 0.9 + 1) pF |
 | zdrv_max_v |  | 2.285 | 2.49 | 2.051 | 2.283 | 2.246 | 2.283 |  |
 | mn1_peak_ma | >= 0.644 | 0.9832 | 1.188 | 0.6976 | 1.336 | 0.6513 | 1.336 | R10: 35 V/us x (16.5 + 0.9 + 1) pF |
-| zdrv_pullup_ua | >= 20 | 117.8 | 164 | 71.12 | 143.2 | 85.12 | 143.2 | architecture 4: pull-up >= 20 uA |
-| ipd_na | <= 10 | 0.002118 | 3.134e-05 | 0.6478 | 0.01761 | 0.1456 | 0.01761 | architecture 4: <= 10 nA in power-down |
+| zdrv_pullup_ua | >= 20 | 122.9 | 173.2 | 73.45 | 152.4 | 87.46 | 152.4 | architecture 4: pull-up >= 20 uA |
+| ipd_na | <= 10 | 0.000972 | 4.069e-05 | 0.6468 | 0.005465 | 0.1485 | 0.005465 | architecture 4: <= 10 nA in power-down |
 
 ## 5 wake_precharge
 
-The figures below are printed by `bench/cells/wake_precharge_check.sp`; a budget, where the plan
-sets one, is given with its source, and a figure outside it is marked MISS.
+The figures below are printed by `bench/cells/wake_precharge_check.sp` on `build/extracted/wake_precharge.spice` (extracted); a
+budget, where the plan sets one, is given with its source, and a figure outside it is
+marked MISS.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
@@ -106,41 +112,42 @@ sets one, is given with its source, and a figure outside it is marked MISS.
 | r_switch_1v8_ohm |  | 1731 | 1170 | 2535 | 898.2 | 3795 | 898.2 |  |
 | r_switch_2v4_ohm |  | 2366 | 2259 | 2292 | 1342 | 3053 | 1342 |  |
 | r_switch_max_ohm |  | 2366 | 2259 | 2535 | 1342 | 3795 | 1342 |  |
-| idd_en_na |  | 9.982e-05 | 2.788e-06 | 0.2038 | 8.091e-06 | 0.04923 | 8.091e-06 |  |
-| ipd_na | <= 20 | 1.203e-05 | 4.185e-06 | 0.0002764 | 9.574e-07 | 0.000349 | 9.574e-07 | architecture 4: <= 20 nA in power-down |
-| cb_park_us | <= 1 | 0.02268 | 0.02481 | 0.02456 | 0.01588 | 0.03447 | 0.01591 | parks with the clamp: <= 1 us (architecture 4) |
-| y_park_us | <= 1 | 0.003764 | 0.003921 | 0.004164 | 0.002562 | 0.00603 | 0.002562 | parks with the clamp: <= 1 us (architecture 4) |
+| idd_en_na |  | 9.98e-05 | 2.862e-06 | 0.2038 | 4.88e-06 | 0.04923 | 4.88e-06 |  |
+| ipd_na | <= 20 | 1.205e-05 | 4.193e-06 | 0.0002764 | 9.615e-07 | 0.000349 | 9.615e-07 | architecture 4: <= 20 nA in power-down |
+| cb_park_us | <= 1 | 0.02246 | 0.02453 | 0.02434 | 0.01574 | 0.03415 | 0.01574 | parks with the clamp: <= 1 us (architecture 4) |
+| y_park_us | <= 1 | 0.003746 | 0.003922 | 0.004156 | 0.002529 | 0.00603 | 0.002529 | parks with the clamp: <= 1 us (architecture 4) |
 | cb_below_vdd_mv |  | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | y_below_vdd_mv |  | 0.005 | 0.006 | 0.006 | 0.004 | 0.009 | 0.004 |  |
 
 ## 6 pd_clamp
 
-The figures below are printed by `bench/cells/pd_clamp_check.sp`; a budget, where the plan
-sets one, is given with its source, and a figure outside it is marked MISS.
+The figures below are printed by `bench/cells/pd_clamp_check.sp` on `build/extracted/pd_clamp.spice` (extracted); a
+budget, where the plan sets one, is given with its source, and a figure outside it is
+marked MISS.
 
 | figure | budget | typ | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40 | ss_bcs_3v0_125 | ff_wcs_3v6_m40 | source of the budget |
 |---|---|---|---|---|---|---|---|---|
-| park_us | <= 1 | 0.1173 | 0.1084 | 0.1433 | 0.08547 | 0.1731 | 0.08547 | architecture 4: within 50 mV of VDD <= 1 us |
-| ton_ns |  | 10.88 | 8.218 | 15.76 | 7.171 | 17.54 | 7.171 |  |
-| toff_ns | 5 to 20 | 10.61 | 8.117 | 15.11 | 7.436 | 16.52 | 7.436 | failures 17: release 5 to 20 ns (aim) |
-| ileak_na | <= 5 | 0.000137 | 2.421e-06 | 0.2545 | 0.0007656 | 0.08097 | 0.0007656 | architecture 4: off-leakage <= 5 nA |
-| ileak12_na |  | 0.000137 | 2.421e-06 | 0.2545 | 0.0007656 | 0.08097 | 0.0007656 |  |
-| ileak24_na |  | 0.0001148 | 1.219e-06 | 0.2196 | 1.817e-06 | 0.05792 | 1.817e-06 |  |
-| ipd_na | <= 5 | 5.86e-05 | 3.701e-06 | 0.007325 | 0.0005313 | 0.00249 | 0.0005313 | architecture 5: clamp 5 nA in power-down |
-| cgate_ff | <= 500 | 3.16 | 3.099 | 3.274 | 3.016 | 3.401 | 3.016 | architecture 4: <= 0.5 pF on GATE |
-| cgate12_ff |  | 2.902 | 2.877 | 2.943 | 2.823 | 3.017 | 2.823 |  |
-| cgate24_ff |  | 3.16 | 3.099 | 3.274 | 3.016 | 3.401 | 3.016 |  |
+| park_us | <= 1 | 0.1169 | 0.1081 | 0.1425 | 0.08511 | 0.1725 | 0.08511 | architecture 4: within 50 mV of VDD <= 1 us |
+| ton_ns |  | 10.97 | 8.333 | 15.71 | 7.175 | 17.74 | 7.175 |  |
+| toff_ns | 5 to 20 | 10.41 | 7.986 | 14.79 | 7.264 | 16.28 | 7.264 | failures 17: release 5 to 20 ns (aim) |
+| ileak_na | <= 5 | 0.0001278 | 4.82e-06 | 0.2508 | 0.0002405 | 0.08097 | 0.0002405 | architecture 4: off-leakage <= 5 nA |
+| ileak12_na |  | 0.0001278 | 4.82e-06 | 0.2508 | 0.0002405 | 0.08097 | 0.0002405 |  |
+| ileak24_na |  | 0.0001157 | 2.419e-06 | 0.2196 | 2.814e-06 | 0.05792 | 2.814e-06 |  |
+| ipd_na | <= 5 | 2.213e-05 | 3.627e-06 | 0.005643 | 0.0001664 | 0.002462 | 0.0001664 | architecture 5: clamp 5 nA in power-down |
+| cgate_ff | <= 500 | 3.347 | 3.329 | 3.413 | 3.155 | 3.633 | 3.155 | architecture 4: <= 0.5 pF on GATE |
+| cgate12_ff |  | 3.095 | 3.113 | 3.09 | 2.969 | 3.254 | 2.969 |  |
+| cgate24_ff |  | 3.347 | 3.329 | 3.413 | 3.155 | 3.633 | 3.155 |  |
 
 ## 7 Misses and failed runs
 
 Each figure outside its budget and each run that did not complete cleanly:
 
-- bias_mirror settle_err_pct = 73.24 at typ (budget <= 0.5)
-- bias_mirror settle_err_pct = 79.4 at ss_3v6_m40 (budget <= 0.5)
-- bias_mirror settle_err_pct = 58.03 at ff_3v0_125 (budget <= 0.5)
-- bias_mirror settle_err_pct = 44.67 at ff_3v6_m40 (budget <= 0.5)
-- bias_mirror settle_err_pct = 88.18 at ss_bcs_3v0_125 (budget <= 0.5)
-- bias_mirror settle_err_pct = 30.23 at ff_wcs_3v6_m40 (budget <= 0.5)
+- bias_mirror settle_err_pct = 86.4 at typ (budget <= 0.5)
+- bias_mirror settle_err_pct = 91.51 at ss_3v6_m40 (budget <= 0.5)
+- bias_mirror settle_err_pct = 72.7 at ff_3v0_125 (budget <= 0.5)
+- bias_mirror settle_err_pct = 62.67 at ff_3v6_m40 (budget <= 0.5)
+- bias_mirror settle_err_pct = 94.9 at ss_bcs_3v0_125 (budget <= 0.5)
+- bias_mirror settle_err_pct = 47.24 at ff_wcs_3v6_m40 (budget <= 0.5)
 
 Reasons for the misses that are listed rather than mended:
 
