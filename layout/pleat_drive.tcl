@@ -11,13 +11,20 @@ source layout/draw.tcl
 
 # ---- floorplan -------------------------------------------------------------------------
 
-#                       y or width
+#                       width
 set rail_w              2.0     ;# VDD and VSS rails, Metal4
-set strap_w             0.5     ;# every strap, Metal4 and Metal5
-set track_pitch         1.0     ;# Metal5 tracks: 0.5 apart
-set cell_gap            1.0     ;# between cells in a row
+set track_pitch         1.0     ;# Metal5 tracks 0.5 wide, 0.5 apart
+set cell_gap            1.5     ;# between cells in a row: a well to the next N+ diffusion
 set bias_gap            6.5     ;# bias_mirror to cm_inverter: six verticals
 set edge_gap            1.5     ;# core to the right edge
+
+# Changes to the starting floorplan (architecture, section 0), asked for by the cells:
+# - bias_mirror spans both rows at the left edge: its capacitor block alone is 47 um tall.
+# - The logic tracks run under every cell, bias_mirror included, so that one more logic input
+#   can come in from the left edge along the VSS side; a free track is kept for it.
+# - VIN runs in Metal5 over the VDD rail, which shields it, rather than in a channel of its own.
+# - cm_inverter sits level with the core's Y lane, so that Y is one straight Metal3 line.
+# - CB leaves Cc's top plate in TopMetal1 past the plate's lower edge, then runs in Metal5.
 
 # ---- cells ---------------------------------------------------------------------------------
 
@@ -103,11 +110,6 @@ proc topvia {x y} {
     rect via5  [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# a row of cuts from metal n to n+1 along a rail, every 0.6 um from x1 to x2
-proc rail_vias {n y x1 x2} {
-    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.6}]} { via $n $x $y }
-}
-
 # a port of the macro, for its LEF
 proc macro_pin {net layer x y class use} {
     pin $net $layer $x $y
@@ -170,10 +172,37 @@ proc up35 {net x y {dx 0.5}} {
     cut $net 4 [expr {$x + $dx}] $y
 }
 
+# bias_mirror's pad to its vertical, Metal3
+proc to_slot {net inst x_slot} {
+    lassign [at $inst $net] x y
+    hstrap m3 $y $x [expr {$x_slot + 0.15}] 0.3
+    cut $net 3 $x_slot $y
+    return $y
+}
+
+# Metal4 risers from a cell's rail: candidates every 2 um across the cell, spread, each
+# the first free one
+proc risers {net inst y_from y_to count} {
+    set xs {}
+    for {set x [expr {[edge $inst left] + 1.0}]} {$x < [edge $inst right] - 0.9} {set x [expr {$x + 2.0}]} {
+        lappend xs $x
+    }
+    set step [expr {max(1, [llength $xs] / $count)}]
+    set done 0
+    for {set i 0} {$i < [llength $xs] && $done < $count} {incr i $step} {
+        set tail [lrange $xs $i end]
+        if {[catch {free_x $net $tail $y_from $y_to} x]} break
+        cut $net 3 $x $y_from
+        m4v $net $x $y_from $y_to
+        incr done
+    }
+    if {$done == 0} { error "no riser for $net of $inst" }
+}
+
 # ---- the macro -------------------------------------------------------------------------------
 
 proc draw {} {
-    global rail_w strap_w track_pitch cell_gap bias_gap edge_gap bbox offset m4_shapes
+    global rail_w track_pitch cell_gap bias_gap edge_gap bbox offset m4_shapes
 
     foreach cell {bias_mirror cm_inverter fvf_core wake_precharge pd_clamp} { read_cell $cell }
     load pleat_drive
@@ -197,7 +226,7 @@ proc draw {} {
     place bias_mirror xbias 0 $y_row2
     set x_gap  [edge xbias right]
     set x_inv  [expr {$x_gap + $bias_gap}]
-    set x_core [expr {$x_inv + ($cx2 - $cx1) + 1.5}]
+    set x_core [expr {$x_inv + ($cx2 - $cx1) + $cell_gap}]
     place fvf_core xcore $x_core $y_core
 
     # cm_inverter's Y pad level with the core's Y lane: Y is one straight Metal3 line
@@ -215,7 +244,7 @@ proc draw {} {
     lassign [label_point wake_precharge Y] wy_x
     lassign [dict get $bbox wake_precharge] wx1 wy1 wx2
     place wake_precharge xpre [expr {$kx + 9.5 - ($wy_x - $wx1)}] $y_row2
-    place pd_clamp xclamp [expr {[edge xpre right] + 1.5}] $y_row2
+    place pd_clamp xclamp [expr {[edge xpre right] + $cell_gap}] $y_row2
 
     set x_right [expr {[edge xcore right] + $edge_gap}]
     set y_top_cells [lmax [list [edge xcore top] [edge xbias top] [edge xinv top]]]
@@ -301,13 +330,6 @@ proc draw {} {
         set gx($net) [expr {$x_gap + 0.75 + $slot}]
     }
 
-    # bias_mirror's pad to its vertical, Metal3
-    proc to_slot {net inst x_slot} {
-        lassign [at $inst $net] x y
-        hstrap m3 $y $x [expr {$x_slot + 0.15}] 0.3
-        cut $net 3 $x_slot $y
-        return $y
-    }
 
     # bias lines: Metal5 to the core, Metal3 stubs to cm_inverter
     lassign [at xcore VBP] - y_l
@@ -376,23 +398,6 @@ proc draw {} {
     name ENB m5 [expr {$gx(ENB) + 1.0}] $t_enb
 
     # ---- supplies: each cell's Metal3 rails to the macro's Metal4 rails -------------------------------
-    # candidates every 2 um across a cell; a riser takes the first free ones, four at most
-    proc risers {net inst y_from y_to count} {
-        set xs {}
-        for {set x [expr {[edge $inst left] + 1.0}]} {$x < [edge $inst right] - 0.9} {set x [expr {$x + 2.0}]} {
-            lappend xs $x
-        }
-        set step [expr {max(1, [llength $xs] / $count)}]
-        set done 0
-        for {set i 0} {$i < [llength $xs] && $done < $count} {incr i $step} {
-            set tail [lrange $xs $i end]
-            if {[catch {free_x $net $tail $y_from $y_to} x]} break
-            cut $net 3 $x $y_from
-            m4v $net $x $y_from $y_to
-            incr done
-        }
-        if {$done == 0} { error "no riser for $net of $inst" }
-    }
     foreach {inst count} {xbias 4  xinv 3  xpre 1  xclamp 2} {
         lassign [at $inst VSS] - y
         risers VSS $inst $y [expr {$y_vss + $rail_w / 2.0}] $count
