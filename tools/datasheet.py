@@ -29,9 +29,13 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 
 # configuration, its run's spec folder, the netlists its benches simulate
 MAIN = ("signoff/pleat_drive.toml", "build/signoff/pleat_drive",
-        "fvf_core extracted from its layout, the other four cells from their schematics")
+        "the whole macro extracted from its layout, the straps between its five cells included")
 CORE = ("signoff/fvf_core.toml", "build/signoff/fvf_core",
         "fvf_core drawn and extracted, alone")
+BLOCKS = [(f"signoff/{cell}.toml", f"build/signoff/{cell}", f"{cell} drawn and extracted, alone")
+          for cell in ("bias_mirror", "cm_inverter", "wake_precharge", "pd_clamp")]
+BLOCKS.append(("signoff/macro.toml", "build/signoff/macro",
+               "the macro drawn and extracted, alone"))
 
 # the sign-off corners (specification, section 11)
 CORNERS = {
@@ -44,7 +48,7 @@ COLOURS = {"typ": "black", "slow": "tab:blue", "slow_hot": "tab:red", "fast": "t
 
 # the netlists, and their sources, that a run must be newer than
 SOURCES = ["netlist/pleat_drive.spice", "build/netlist/*.spice", "xschem/*.sch",
-           "layout/fvf_core.tcl"]
+           "layout/*.tcl"]
 
 # what the comparison runs log when they are void
 BAD = ("Transient op started", "timestep too small", "simulation(s) aborted")
@@ -409,7 +413,7 @@ def row_worst(run, name):
 
 # ---- the datasheet -----------------------------------------------------------
 
-def write(main, core, port):
+def write(main, core, blocks, port):
     vshift = shift()
     pm_found, _ = row_worst(main, "phase_margin")
     worst_corner = corner_of(pm_found[1])
@@ -424,7 +428,10 @@ def write(main, core, port):
     add(f"Written by `tools/datasheet.py` (`make datasheet`); edit the generator, not this file. "
         f"Its figures come from the last sign-off runs {main_cmd} (verdict "
         f"{main.report.get('verdict', '?')}) and {core_cmd} (verdict "
-        f"{core.report.get('verdict', '?')}), and from the comparison decks in `bench/port/`, "
+        f"{core.report.get('verdict', '?')}), the runs of the other drawn blocks ("
+        + ", ".join(f"`signoff run {b.config}`, verdict {b.report.get('verdict', '?')}"
+                    for b in blocks)
+        + "), and from the comparison decks in `bench/port/`, "
         f"which the generator runs itself (folders under `build/port/`).\n")
     if main.waves != main.spec:
         add(f"The curves of section 5 come from a separate run of the same netlists, "
@@ -497,6 +504,14 @@ def write(main, core, port):
         f"{core.report['checks']['drc']['status']}ed and its LVS "
         f"{core.report['checks']['lvs']['status']}ed.\n")
     add(table(head, characteristic_lines(core)) + "\n")
+    add("Each other drawn block has rows of its own, from its own run on its extraction alone: "
+        "a leaf cell's figure comes from its check deck (`bench/cells/CELL_check.sp`, run by "
+        "`bench/cells/run_check.py`), the macro's from the specification's supply bench.\n")
+    block_lines = []
+    for block in blocks:
+        for line in characteristic_lines(block):
+            block_lines.append([f"`{block.config}`"] + line)
+    add(table(["run"] + head, block_lines) + "\n")
 
     # 5
     add("## 5 Typical curves\n")
@@ -530,17 +545,34 @@ def write(main, core, port):
     out.extend(porting(main, core, port))
 
     # 7
-    area, _ = row_worst(core, "area")
     add("## 7 Layout\n")
-    add(f"The follower core fvf_core is drawn by the Magic script `layout/fvf_core.tcl` (kit "
-        f"device generators, straps by coordinates); `make layout-png` draws the picture below "
-        f"from its GDS. Its bounding box is {number(area[0])} um2. In {core_cmd} the checks "
-        f"gave DRC: {core.report['checks']['drc']['status']}, LVS: "
-        f"{core.report['checks']['lvs']['status']}, extraction: "
-        f"{core.report['checks']['pex']['status']}. Every bench "
-        f"of section 4 simulates its extracted netlist; the other four cells are not drawn and "
-        f"carry estimated wire loads on their links to the core.\n")
-    add("![Figure 7.1: fvf_core as drawn](img/fvf_core_layout.png)\n")
+    macro = blocks[-1]
+    macro_area, _ = row_worst(macro, "area")
+    add(f"Every cell is drawn by its own Magic script in `layout/` (kit device generators, "
+        f"straight wires by coordinates, the procedures in `layout/draw.tcl`), and "
+        f"`layout/pleat_drive.tcl` places the five cells and joins them with straps: Metal4 "
+        f"rails and verticals, Metal5 tracks, Metal3 inside the cells. The macro's bounding box "
+        f"is {number(macro_area[0])} um2 against 20,000 um2, and Magic writes its LEF "
+        f"(`build/layout/pleat_drive.lef`). The table below gives each block's area and checks "
+        f"from its run.\n")
+    lines = []
+    for run in [core] + blocks:
+        checks = run.report["checks"]
+        area_row = next(row for row in run.rows() if row["name"] == "area")
+        found, _ = row_worst(run, "area")
+        lines.append([f"`{run.config}`", number(found[0]), number(area_row["max"]),
+                      checks["drc"]["status"], checks["lvs"]["status"], checks["pex"]["status"],
+                      checks.get("lef", {}).get("status", "-")])
+    add(table(["run", "area (um2)", "budget (um2)", "DRC", "LVS", "extraction", "LEF"], lines)
+        + "\n")
+    add("Every bench of section 4 simulates the macro's flat extraction, in which each "
+        "strap between the cells carries its own capacitance; no estimated wire load remains. "
+        "`make layout-png` draws Figure 7.1 from the macro's GDS: bias_mirror at the left edge "
+        "with its capacitors, cm_inverter beside the core's Y and ZDRV ends, fvf_core with Cc "
+        "at the right, wake_precharge and pd_clamp under the core's output devices, the VDD "
+        "rail along the top with VIN over it, the VSS rail and the logic tracks along the "
+        "bottom, GATE and FB to the right edge.\n")
+    add("![Figure 7.1: pleat_drive as drawn](img/pleat_drive_layout.png)\n")
 
     # 8
     add("## 8 The model\n")
@@ -555,8 +587,8 @@ def write(main, core, port):
             + "\n")
         add("The model's other figures beside the transistors' at each corner come from the same "
             "run (the `model` bench's log at each corner, tabulated by `model/table.py`); the "
-            "transistors' figures are simulated with fvf_core extracted and the other cells from "
-            "their schematics.\n")
+            "transistors' figures are simulated on the whole macro's extraction, and its block runs "
+            "on the leaves' own extractions.\n")
         add(model_table(main.folder) + "\n")
         add("The model's wake-up time is the only figure that a row judges. Its slew reads high: "
             "on the rising edge it leaves out node X's own capacitance and MP1's limit, and on the "
@@ -823,11 +855,12 @@ def porting(main, core, port):
 # ---- main --------------------------------------------------------------------
 
 def main(argv):
-    missing = missing_runs([MAIN, CORE])
+    missing = missing_runs([MAIN, CORE] + BLOCKS)
     if missing:
         fail("the datasheet is written from sign-off runs that are not there; run "
-             + " and ".join(missing) + " first (make signoff runs every configuration)")
+             + ", ".join(missing) + " first (make signoff runs every configuration)")
     main_run, core_run = Run(*MAIN), Run(*CORE)
+    blocks = [Run(*block) for block in BLOCKS]
 
     # --waves FOLDER COMMAND: the curves from another run of the same netlists
     if "--waves" in argv:
@@ -845,7 +878,7 @@ def main(argv):
     plot_noise(main_run)
     port = port_runs()
     plot_precharge(port)
-    write(main_run, core_run, port)
+    write(main_run, core_run, blocks, port)
     print(f"datasheet: wrote {DOC.relative_to(ROOT)} and {IMG.relative_to(ROOT)}/*.png")
     return 0
 

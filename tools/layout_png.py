@@ -86,8 +86,8 @@ def main(argv):
     layout = db.Layout()
     layout.read(gds)
 
-    # picture in um, with a strip under it for the scale bar
-    strip = 0.1 * box.height() + 3.0
+    # picture in um, with a strip under it for small cells' names and the scale bar
+    strip = 0.25 * box.height() + 4.0
     inches = width / 100
     figure = plt.figure(figsize=(inches, inches * (box.height() + strip) / box.width()), dpi=100)
     axes = figure.add_axes([0, 0, 1, 1])
@@ -96,15 +96,23 @@ def main(argv):
     axes.set_ylim(box.bottom - strip, box.top)
     axes.axis("off")
 
-    # cell names
-    for name, cell_box in placed_cells(layout):
-        axes.text(cell_box.center().x, cell_box.center().y, name, ha="center", va="center",
-                  fontsize=13, color="black", weight="bold",
-                  bbox=dict(facecolor="white", alpha=0.75, edgecolor="none", pad=2))
+    # cell names; a cell too narrow for its name has it in the strip, on a leader
+    small = 0
+    for name, cell_box in sorted(placed_cells(layout), key=lambda found: found[1].left):
+        style = dict(fontsize=13, color="black", weight="bold",
+                     bbox=dict(facecolor="white", alpha=0.75, edgecolor="none", pad=2))
+        if cell_box.width() >= 0.09 * box.width():
+            axes.text(cell_box.center().x, cell_box.center().y, name, ha="center", va="center", **style)
+            continue
+        x = cell_box.center().x
+        y = box.bottom - strip * (0.18 + 0.3 * (small % 2))
+        axes.plot([x, x], [cell_box.bottom, y], color="black", linewidth=1)
+        axes.text(x, y, name, ha="center", va="center", **style)
+        small += 1
 
     # scale bar
     length = scale_length(box.width())
-    x0, y0 = box.left + MARGIN_UM, box.bottom - strip / 2
+    x0, y0 = box.left + MARGIN_UM, box.bottom - strip * 0.82
     axes.plot([x0, x0 + length], [y0, y0], color="black", linewidth=4, solid_capstyle="butt")
     axes.text(x0 + length + 0.01 * box.width(), y0, f"{length} um", va="center", fontsize=12)
     top = layout.top_cell()
