@@ -381,3 +381,42 @@ Figures from `python3 -m pytest -q tests` unless noted.
 
 Bench faults met: `{vdd}` inside `.control` of a dc sweep is "Bad syntax" (fit.py writes the
 number); numpy 2 has no `np.trapz` (`np.trapezoid`).
+
+## The whole macro drawn (issue: the four other leaf cells, the assembled macro)
+
+The four leaf cells were drawn by helpers, one cell each (wake_precharge with pd_clamp); each
+item below is from a helper's report of its own runs of `signoff run signoff/CELL.toml`, except
+where the assembly is named.
+
+64. **Port labels moved onto via2** (wake_precharge, pd_clamp, cm_inverter). A label placed at the
+    centre of a pad or rail landed on a via2 cut, and Magic moved it to the via2 layer, off the
+    metal. Fix: labels placed beside the cuts.
+65. **Metal1 and Metal2 too small or notched** (pd_clamp M1.d, M2.b; wake_precharge M2.d). A 0.3 um
+    finger's single contact left Metal1 under 0.09 um2; the PG wire left a 0.15 um notch beside the
+    kit's Metal2; the kit's gate vias on small gates had too little Metal2. Fix: Metal1 grown away
+    from the gate, the wire leaves at the full height of that Metal2, EN reaches those gates in
+    Metal1.
+66. **Bodies on no port** (pd_clamp LVS). The tie rows' via1 was drawn 0.16 um tall, and Magic
+    writes no cut under 0.19 um, so the well and substrate were tied to nothing. Fix: a 0.2 um via1
+    with 0.3 um of metal around it.
+67. **ENB beside VBP across cm_inverter.** The first drawing ran the two lanes 0.5 um apart over the
+    cell's width: 3.3 fF from the logic net onto a bias line. Fix: one empty lane between them
+    (1.9 fF, most of it on the left-edge risers).
+68. **CFN clipped** (bias_mirror). Its 36 um side exceeds the largest cap_cmim that the kit's Magic
+    generator draws (30 um); the generator clipped it with only a warning. Fix: CFN split into two
+    plates of 30 x 21.6 um, the same area (schematic changed; plate edges add about 12 fF on 2 pF).
+69. **rhigh read back as rppd, or not at all** (bias_mirror LVS). Magic writes rhigh without
+    EXTBlock and without nSD (as the kit notes warn). Fix: EXTBlock from Magic's own cell property
+    MASKHINTS_EXTBLOCK; nSD added to the GDS by `tools/gds_marks.py`, which `make layout` runs.
+70. **Drops of one net, or of two, too close** (bias_mirror M2.b, V2.b). MPC's VCN drops met MN0's
+    VBN stripe; MPG and MNG of different L put same-net drops 0.25 um apart; the kit's gate via
+    (Metal2 0.28 um) sat 0.20 um from the S/D drops at L 0.5 um. Fix: the mirror NMOS row moved
+    0.5 um, MN0's VBN on its middle stripe, MNG centred under MPG, a 0.2 um gate via of the
+    script's own.
+71. **A leaf's configuration with only an area row is refused** (every leaf: "no binding row is
+    measured by a bench"). Fix: each leaf's row is a figure of its own check deck, run by
+    `bench/cells/run_check.py` on the cell's extraction at every corner.
+72. **The core's planted fault no longer applied** (assembly work). Moving the drawing procedures
+    to `layout/draw.tcl` took the core's well spacing with them, and the fault's patch, written
+    against `layout/fvf_core.tcl`, failed to apply. Fix: the core's well spacing back in its own
+    script as a rule of that cell; the patch regenerated.
