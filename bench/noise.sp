@@ -5,6 +5,9 @@
 .include bench/load.spice
 .include bench/servo.spice
 
+* The sign-off runs every deck on ngspice's KLU solver, which has no .noise.
+.options sparse
+
 * supply; enable held high through the driver
 vdd    vdd    0      {vdd}
 ven    ens    0      {vdd}

@@ -8,16 +8,13 @@
 * A  enabled at vg, EN low 2 to 22 us (start state printed)
 * B  duty-cycled: enabled at 3.6 V - vg until 17 us, EN low 5 us,
 *    VIN moved to A's 0.1 us into the power-down
-* S  held enabled at 3.6 V - vg: B's first input
 
 * supply and enables through the drivers (2 ns edges)
 vdd    vdd    0      {vdd}
 vena   enas   0      pwl(0 {vdd}  2u {vdd}  2.002u 0  22u 0  22.002u {vdd})
 venb   enbs   0      pwl(0 {vdd}  17u {vdd}  17.002u 0  22u 0  22.002u {vdd})
-vens   enss   0      {vdd}
 xena   enas   ena    vdd  0  pleat_en
 xenb   enbs   enb    vdd  0  pleat_en
-xens   enss   ens    vdd  0  pleat_en
 
 * A
 xa     vdd    0      ena  iba  vina  gatea  fba  pleat_drive
@@ -27,22 +24,16 @@ xsva   vsva   gatea  pleat_servo vg={vg}
 rina   vsva   vina   1k
 .nodeset v(xsva.nsv)={vg-1.0} v(xa.xcore.w)=0.1 v(xa.xcore.x)=0.37
 
-* S
-xs     vdd    0      ens  ibs  vins  gates  fbs  pleat_drive
-xlds   gates  fbs    vdd  0  pleat_load
-xibs   ibs    0      pleat_ibias
-xsvs   vsvs   gates  pleat_servo vg={3.6-vg}
-rins   vsvs   vins   1k
-.nodeset v(xsvs.nsv)={2.6-vg} v(xs.xcore.w)=0.1 v(xs.xcore.x)=0.37
-
-* B
+* B: its own servo sets its first input (the servo acts in the operating point only)
+xsvb   vsvs   gateb  pleat_servo vg={3.6-vg}
 bvinb  vsvb   0      v = (time < 17.1u) ? v(vsvs) : v(vsva)
 rinb   vsvb   vinb   1k
 xb     vdd    0      enb  ibb  vinb  gateb  fbb  pleat_drive
 xldb   gateb  fbb    vdd  0  pleat_load
 xibb   ibb    0      pleat_ibias
+.nodeset v(xsvb.nsv)={2.6-vg} v(xb.xcore.w)=0.1 v(xb.xcore.x)=0.37
 
-.save v(vdd) v(ena) v(gatea) v(gateb) v(xa.cb) v(xa.y) v(xa.zdrv) v(xa.xcore.x) v(vina) v(vins) v(vinb)
+.save v(vdd) v(ena) v(gatea) v(gateb) v(xa.cb) v(xa.y) v(xa.zdrv) v(xa.xcore.x) v(vina) v(vinb)
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ set rf             {   0.5    45.0   3   }   ;# rhigh, 135 um in series
 
 #                      W      L
 set cfn            {   30.0   21.6   }   ;# two plates, 36u x 36u of area
-set ck1            {   19.0   19.0   }
+set ck1            {   20.0   20.0   }
 set ck2            {   17.3   17.3   }
 set ck3            {   15.5   15.5   }
 set cf             {   10.0   10.0   }

@@ -146,7 +146,10 @@ proc m4 {net x1 y1 x2 y2} {
     rect m4 {*}$r
 }
 
-proc m4v {net x y1 y2 {w 0.5}} { m4 $net [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+# a vertical covers the cuts' pads at its ends (0.15 beyond each end)
+proc m4v {net x y1 y2 {w 0.5}} {
+    m4 $net [expr {$x - $w / 2.0}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2) + 0.15}]
+}
 proc m4h {net y x1 x2 {w 0.5}} { m4 $net $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 
 # via3 or via4 at (x, y), its Metal4 pad recorded
@@ -218,7 +221,7 @@ proc draw {} {
     set t_gate   [expr {$y_row2 + 10.4}]
     set t_cb     [expr {$t_gate + $track_pitch}]
     set t_fb     [expr {$t_cb + $track_pitch}]
-    set y_core   [expr {$t_fb + 0.8}]
+    set y_core   [expr {$t_fb + 1.0}]
 
     # ---- placement --------------------------------------------------------------------------------
     lassign [dict get $bbox bias_mirror] bx1 by1 bx2 by2
@@ -258,8 +261,7 @@ proc draw {} {
         core 11.55 -9.25  11.85 -4.85     ZDRV 44.3  -10.75 44.6  -4.05
         core 63.93 -16.75 64.23 -3.25     core 71.7  -4.45  72.0  -2.35
         core 24.69 -9.25  24.99 -1.65     GATE 36.26 -4.35  36.56 -1.65
-        core 49.39 -5.15  49.69 -1.65     Y    25.48 -2.75  25.78  3.15
-        X    71.55 -15.65 96.05  8.85} {
+        core 49.39 -5.15  49.69 -1.65     Y    25.48 -2.75  25.78  3.15} {
         lappend m4_shapes [list $net [expr {$x1 + $kx}] [expr {$y1 + $ky}] [expr {$x2 + $kx}] [expr {$y2 + $ky}]]
     }
 
@@ -284,9 +286,8 @@ proc draw {} {
     hstrap m5 $t_fb [expr {$x_fb - 0.25}] $x_right
 
     # ---- CB: TopMetal1 from Cc's top plate down past its edge, then a Metal5 track ---------------
-    lassign [at xcore CB] x_cb
-    set y_plate [expr {-14.85 + $ky}]
-    rect m6 [expr {$x_cb - 0.82}] [expr {$t_cb - 0.82}] [expr {$x_cb + 0.82}] [expr {$y_plate + 1.0}]
+    lassign [at xcore CB] x_cb y_cb
+    rect m6 [expr {$x_cb - 0.82}] [expr {$t_cb - 0.82}] [expr {$x_cb + 0.82}] $y_cb
     topvia $x_cb $t_cb
     lassign [at xpre CB] x y
     hstrap m5 $t_cb $x $x_cb
@@ -331,28 +332,33 @@ proc draw {} {
     }
 
 
-    # bias lines: Metal5 to the core, Metal3 stubs to cm_inverter
+    # bias lines: Metal5 to the core; cm_inverter's pads take a Metal4 drop from the line over
+    # the cell's left edge, so that no stub crosses the gap beside bias_mirror's
     lassign [at xcore VBP] - y_l
     set y_p [to_slot VBP xbias $gx(VBP)]
-    lassign [at xinv VBP] x_i y_i
-    m4v VBP $gx(VBP) [lmin [list $y_p $y_l $y_i]] [lmax [list $y_p $y_l $y_i]]
+    m4v VBP $gx(VBP) [lmin [list $y_p $y_l]] [lmax [list $y_p $y_l]]
     cut VBP 4 $gx(VBP) $y_l
     set x_c [expr {6.3 + $kx}]
     hstrap m5 $y_l [expr {$gx(VBP) - 0.25}] [expr {$x_c + 0.25}]
     up35 VBP [expr {$x_c - 0.5}] $y_l 0.5
-    cut VBP 3 $gx(VBP) $y_i
-    hstrap m3 $y_i [expr {$gx(VBP) - 0.15}] $x_i 0.3
+    lassign [at xinv VBP] - y_i
+    set x_d [expr {[edge xinv left] + 0.3}]
+    cut VBP 4 $x_d $y_l
+    m4v VBP $x_d $y_i $y_l
+    cut VBP 3 $x_d $y_i
     name VBP m5 [expr {$gx(VBP) + 1.0}] $y_l
 
     lassign [at xcore VBN] x_c y_l
     set y_p [to_slot VBN xbias $gx(VBN)]
-    lassign [at xinv VBN] x_i y_i
-    m4v VBN $gx(VBN) [lmin [list $y_p $y_l $y_i]] [lmax [list $y_p $y_l $y_i]]
+    m4v VBN $gx(VBN) [lmin [list $y_p $y_l]] [lmax [list $y_p $y_l]]
     cut VBN 4 $gx(VBN) $y_l
     hstrap m5 $y_l [expr {$gx(VBN) - 0.25}] [expr {$x_c - 0.25}]
     up35 VBN $x_c $y_l -0.5
-    cut VBN 3 $gx(VBN) $y_i
-    hstrap m3 $y_i [expr {$gx(VBN) - 0.15}] $x_i 0.3
+    lassign [at xinv VBN] - y_i
+    set x_d [expr {[edge xinv left] + 1.75}]
+    cut VBN 4 $x_d $y_l
+    m4v VBN $x_d $y_l $y_i
+    cut VBN 3 $x_d $y_i
     name VBN m5 [expr {$gx(VBN) + 1.0}] $y_l
 
     lassign [at xcore VCN] - y_l

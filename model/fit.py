@@ -377,6 +377,9 @@ def run(name, text, parameters=""):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     text = for_netlist(text)
+    if re.search(r"^noise\s", text, re.M):
+        # KLU, the sign-off's solver, has no .noise
+        text = text.replace(".control", ".options sparse\n.control", 1)
     if parameters:
         text = text.replace(".control", parameters + "\n.control", 1)
     (folder / f"{name}.sp").write_text(text)
@@ -384,8 +387,10 @@ def run(name, text, parameters=""):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    # A singular matrix on KLU's first Newton attempt, which gmin stepping then resolves, is
+    # no failure; an analysis that does not finish prints doAnalyses or an error.
     fatal = re.search(r"^(Error|.*[Ff]atal|.*Simulation interrupted|.*doAnalyses|"
-                      r".*timestep too small|.*singular matrix)", log, re.M)
+                      r".*timestep too small)", log, re.M)
     if result.returncode != 0 or fatal:
         line = fatal.group(0) if fatal else f"exit {result.returncode}"
         raise FitError(f"{name}: ngspice failed ({line.strip()}); see {folder}/{name}.log")

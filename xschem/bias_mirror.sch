@@ -627,8 +627,8 @@ on a slow IBIAS; no DC loop, so no second
 operating point.} 2510 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -760 1550 0 0 {name=CK1
 model=cap_cmim
-w=19u
-l=19u
+w=20u
+l=20u
 m=1
 spiceprefix=X
 }
@@ -636,8 +636,9 @@ N -760 1520 -760 1490 {lab=VBP}
 C {lab_pin.sym} -760 1490 0 1 {name=l151 sig_type=std_logic lab=VBP}
 N -760 1580 -760 1610 {lab=ENB}
 C {lab_pin.sym} -760 1610 0 1 {name=l153 sig_type=std_logic lab=ENB}
-T {0.54 pF kick, ENB to VBP: ~1.0 V on the
-1 pF line in ~1 ns instead of ~250 ns at 5 uA.} -670 1500 0 0 0.2 0.2 {}
+T {0.60 pF kick, ENB to VBP: ~1.0 V on the
+1 pF line in ~1 ns instead of ~250 ns at 5 uA;
+20u, not 19u, for the drawn line's wiring.} -670 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 40 1550 0 0 {name=CK2
 model=cap_cmim
 w=17.3u
