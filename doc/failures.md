@@ -420,3 +420,36 @@ where the assembly is named.
     to `layout/draw.tcl` took the core's well spacing with them, and the fault's patch, written
     against `layout/fvf_core.tcl`, failed to apply. Fix: the core's well spacing back in its own
     script as a rule of that cell; the patch regenerated.
+73. **The wake undershot by 63 mV at slow** (assembly; the en_ramp row missed, 62.8 mV against
+    30 at slow, vg 1.2 V; `wake` printed 63.2 mV there, against 0.0001 mV on the schematics).
+    Cause, found by removing groups of extracted capacitors from the flat netlist of that run:
+    the drawn VBP line carries about 50 fF of wiring to the rails (bias_mirror's own routing
+    and the assembly's straps), so the kick CK1 (ENB to VBP, sized on the schematic) no longer
+    takes VBP all the way to its level at the enable edge; the fold current lags and the gate
+    lands low. Fix: CK1 20 um square instead of 19 (0.60 pF): undershoot 0.0004 mV at slow.
+74. **Operating points failed on the flat extraction** (first whole-macro run: step, headroom,
+    live and en_glitch at slow_hot, 16 of 60 supply samples at typ). The default solver's gmin
+    and source stepping failed and the transient operating point settled in a false state of the
+    servo (VIN at 818 kV, the gate at 0.43 V); some transients then stopped at the input edge
+    ("timestep too small"). The leaves' own extractions, the same devices and nets, converged.
+    Cause: the solver's pivoting on the flat netlist's ordering. Fix: ngspice's KLU solver for
+    every run (`[spice]` of signoff/pleat_drive.toml); the noise decks switch back to the
+    default solver, since KLU has no noise analysis.
+75. **The model bench read KLU's first attempt as a failure.** A singular matrix on the first
+    Newton attempt, which gmin stepping then resolves, stopped `model/fit.py`. Fix: only an
+    analysis that does not finish (an error, doAnalyses, timestep too small) fails it.
+76. **CI over its CPU budget** (first whole-macro run: 180 CPU-minutes for the main sign-off
+    alone, of the 200 allowed for all of CI). Half of it was the wake bench, whose deck held three
+    macros, run 68 times (60 of them mismatch samples). Fix: the third macro, which only set the
+    duty-cycled macro's first input, is gone; that macro's own servo sets it: 47 s a run instead
+    of about 90.
+77. **Planted faults that no longer reached the benches.** low_loop_gain's resistor lived in the
+    top netlist, which the macro's flat extraction replaces; cc_oversized drew Cc at 46.6 um, which
+    the generator clipped to 30 um (so its LVS never matched, against its own note), and its
+    larger core met a hard-coded obstacle of the assembly. Fix: a drawn slip in its place
+    (tests/faults/precharge_on_enb.patch, caught by rout), cc_oversized at 30 um in schematic
+    and layout alike, and the assembly takes CB from the core's label.
+78. **Bias stubs could cross in the gap beside bias_mirror** (assembly, with the enlarged core of
+    cc_oversized: VBP shorted to VCN in LVS). cm_inverter's pads were reached by Metal3 stubs
+    that ran past bias_mirror's. Fix: cm_inverter's VBP and VBN take Metal4 drops from the
+    Metal5 lines over the cell's left edge.
