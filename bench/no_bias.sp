@@ -4,6 +4,10 @@
 .include netlist/pleat_drive.spice
 .include bench/load.spice
 
+* Solver: the default one with a smaller gmin and a shunt on every node; KLU, which the
+* sign-off sets for the other decks, fell back to transient operating points here.
+.options sparse gmin=1e-15 rshunt=1e15
+
 * Every IBIAS pin carries 1 pF, a routed reference line. The reference
 * runs from its own 3.3 V supply; i0 until 1.5 us, i1 from 2 us, plus
 * iramp from 12 to 52 us.

@@ -5,6 +5,10 @@
 .include bench/load.spice
 .include bench/servo.spice
 
+* Solver: the default one with a smaller gmin and a shunt on every node; KLU, which the
+* sign-off sets for the other decks, fell back to transient operating points here.
+.options sparse gmin=1e-15 rshunt=1e15
+
 * supply; macro current read apart from its enable driver
 vdd    vdd    0      {vdd}
 vmac   vdd    vddm   0

@@ -25,7 +25,7 @@ set mbn            {   0.5    0.5    1   }   ;# VBNC park switch
 set mia            {   2.0    2.0    1   }   ;# PMOS replica's current
 set mzd            {   1.0    0.5    1   }   ;# ZDRV park switch
 set myc            {   2.0    0.5    1   }   ;# Y follower
-set mn1r           {   0.65   0.5    1   }   ;# MN1 replica diode
+set mn1r           {   0.7    0.5    1   }   ;# MN1 replica diode
 
 # Matching: MPC is two units of 2u/1u with its replica MPCR (one unit of the same size)
 # between them, dummy, MPC, MPCR, MPC, dummy; MNC and MNCR likewise with 2u/0.5u units,

@@ -40,10 +40,10 @@ T {MIB 5u/2u on VBP: the NMOS replica's 2.5 uA,
 sets VBNC with MN1R, MNCR.} 420 -681 0 0 0.2 0.2 {}
 T {MNCR: MNC / 2, replica diode
 2u/0.5u on VBNC at 2.5 uA} 420 -647 0 0 0.2 0.2 {}
-T {MN1R: MN1 / 6.2, replica diode
-0.65u/0.5u at 2.6 uA: MN1 rests
-at ~17 uA (typ), 3 uA below the
-first cut, for supply margin} 300 -85 0 0 0.2 0.2 {}
+T {MN1R: MN1 / 5.7, replica diode
+0.7u/0.5u at 2.6 uA: MN1 rests
+lower than the first cut, for supply
+margin under mismatch on the drawn macro} 300 -85 0 0 0.2 0.2 {}
 T {MBN 0.5u/0.5u: power-down switch,
 VBNC to VSS (no floating node).} 700 -85 0 0 0.2 0.2 {}
 N -2000 -600 -1680 -600 {lab=VDD}
@@ -240,7 +240,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -200 0 0 {name=MN1R
 l=0.5u
-w=0.65u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
