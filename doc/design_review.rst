@@ -8,16 +8,20 @@ pleat-drive design review table
 This table holds every finding of the design reviews of pleat-drive: R1 to R11 (review of the
 plan), the cases 1 and 2 of the second review of the plan, F1 to F7 (review of the first cut) and
 G1 to G5 (review of this redesign, made by a reviewer who had no part in it, by reading and short
-single-corner runs). Each row gives the failing case that the finding named, its severity, the fix
-or the reason for none, the test or run that would show it failing, and that test's latest result.
+single-corner runs), P1 to P5 (review of plan revision 4), and S1 to S4 and N1 to N5 (round 3:
+sensitivities found by a reviewer, and a new user's run of the README's targets). Each row gives
+the failing case that the finding named, its severity, the fix or the reason for none, the test or
+run that would show it failing, and that test's latest result.
 
 Severity is high where a binding row of the specification, or the macro's function, failed or could
 fail; medium where a project row or a design margin did; low where a bench or a record did.
 
-"Latest" is the CI run of this commit (`make test`): `signoff run signoff/pleat_drive.toml` at the
-four corners (typ, slow, slow_hot, fast) with fvf_core extracted from its layout and the other four
-cells from their schematics, and `signoff run signoff/fvf_core.toml`. Single-bench figures name
-their command; `make crossings` figures come from `doc/crossings.md`.
+"Latest" differs by row. Rows R1 to G5 keep the figures of the last run before the macro was
+drawn (`make test` at commit b3a808f: `signoff run signoff/pleat_drive.toml` at the four corners
+with fvf_core extracted and the other four cells from their schematics); each row's test is
+unchanged, and the same rows run on the whole macro's extraction are in the README's results
+table, from the CI run of this commit. Rows P1 to N5 give this commit's results. Single-bench
+figures name their command; `make crossings` figures come from `doc/crossings.md`.
 
 2 Findings
 ==========
@@ -128,7 +132,8 @@ The table below lists the findings in the order the reviews made them.
      - a servo left in a dc sweep holds the gate at its level
      - high
      - VIN found with the servo, then frozen and the servo taken out
-     - rout row (`rout`); planted fault `tests/faults/low_loop_gain.patch` must fail it
+     - rout row (`rout`); planted fault `tests/faults/low_loop_gain.patch` must fail it (since
+       the macro is drawn, `tests/faults/precharge_on_enb.patch`: Design failures, item 77)
      - rout 4.1 Ohm at typ, 19.6 Ohm worst (fast, vg 1.2 V); the fault is caught
    * - case 2
      - wake measured only after a long power-down
@@ -249,6 +254,122 @@ The table below lists the findings in the order the reviews made them.
      - pm_load, gm_load (`pm`), kick (`kick`), headroom, noise
      - pm_load >= 81.8 deg, gm_load >= 7.80 dB (slow, +500 uA, vg 1.8 V); headroom >= 99.6 mV; noise
        243.7 uVrms
+   * - P1
+     - in LP the crossover falls half as far as the other poles (review of plan revision 4)
+     - a quarter of I2 leaves gm2 at 0.45x while the other rests fall to 0.25 to 0.3x: estimated
+       phase margin 41 to 47 deg at fast, gain margin 3 to 5 dB at +100 uA
+     - high
+     - next issue (the low-power mode): keep MP2's current density in LP by switching MP2 and
+       MP2S units in the lines' ratio
+     - next issue: pm and gm_load in LP at every corner
+     - not built yet (the low-power mode is the next issue)
+   * - P2
+     - the mode change steps the gate with VIN held
+     - VSG(MP2) falls 0.13 to 0.2 V at a quarter current, in under 1 us
+     - high
+     - next issue: a row on the gate's whole move at a mode change, <= 20 mV at every corner
+     - next issue
+     - not built yet
+   * - P3
+     - LP quarters the bias-present detection
+     - the enable threshold moves from 7 to 12 % to 28 to 60 % of nominal
+     - high
+     - next issue: detection reads the pin current at one ratio in both modes
+     - next issue: wake into LP at 70 % of the reference; the no-bias park in LP
+     - not built yet
+   * - P4
+     - the fallback would leave the links between cells unloaded
+     - drawn leaves lose their estimated loads; without the macro's extraction Y keeps 12.8 fF and
+       ZDRV 8.2 fF, lighter than the earlier sign-off's 20 fF
+     - medium
+     - no fallback was needed: signoff extracts the whole macro flat, and every bench simulates it,
+       so every link between cells carries its own drawn strap; no estimated load remains in any
+       netlist
+     - every bench of `signoff run signoff/pleat_drive.toml` (its spec table names the netlist
+       simulated: the whole macro extracted)
+     - @@P4
+   * - P5
+     - the starting floorplan did not match the drawn core
+     - GATE could not leave at a right edge beside MP1 and behind Cc both; the precharge and clamp
+       bottom-right put ENQ and ENB over 100 um past Y and ZDRV
+     - medium
+     - `layout/pleat_drive.tcl`: precharge and clamp under the core's output devices; GATE and FB
+       as separate Metal5 tracks under Cc to the right edge; CB down from Cc's top plate in
+       TopMetal1; Y one straight Metal3 line; ENQ and ENB along the VSS side, apart from the bias
+       lines by a VSS shield; a free track and left-edge room for LP
+     - the macro's DRC, LVS and LEF (`signoff run signoff/macro.toml`); the planted fault
+       `tests/faults/fb_on_gate_track.patch` must fail its LVS
+     - `signoff run signoff/macro.toml` (typ): DRC, LVS (96 devices and 7 ports) and LEF pass;
+       area 16,119 um2; the planted fault is caught (faults check passes)
+   * - S1
+     - supply steps and ripple reach the gate through the pad to VDD (round 3 review)
+     - 300 mV VDD steps with 10 ns edges move the gate +139 / -372 mV (slow)
+     - low (no limit)
+     - next issue: a characteristic curve in the datasheet, measured on the drawn macro
+     - next issue
+     - not run here
+   * - S2
+     - the level shift follows the reference current
+     - about 80 mV for +-30 % of IBIAS
+     - low (no limit)
+     - next issue: a datasheet curve
+     - next issue
+     - not run here
+   * - S3
+     - slew margin against the reference current
+     - 26.6 V/us at slow with IBIAS 30 % low (25 V/us limit)
+     - low (no limit)
+     - next issue: a datasheet curve of slew against the reference
+     - next issue
+     - not run here
+   * - S4
+     - gate noise over corners
+     - 304 uVrms at fast against 244 at typ; the stretch row is set at typ only
+     - low (no limit)
+     - next issue: noise at every corner in the datasheet
+     - next issue
+     - not run here
+   * - N1
+     - a wrong PDK_ROOT leaves broken netlists that later runs reuse (new-user run)
+     - `PDK_ROOT=<empty> make typ` leaves "sg13_hv_pmos IS MISSING" in bias_mirror's netlist
+     - low
+     - the netlist rule deletes its output when xschem fails or reports a missing symbol, and its
+       error names PDK_ROOT
+     - `tests/test_make_guards.py` (pytest): a stale netlist, PDK_ROOT=/tmp/nokit
+     - passes: no netlist left, the error names PDK_ROOT (/tmp/nokit)
+   * - N2
+     - `make datasheet` fails from a fresh clone, naming one run
+     - rc 2, "values.csv is missing: run signoff run signoff/pleat_drive.toml first"
+     - low
+     - `tools/datasheet.py` names every sign-off run it needs, at once
+     - `python3 tools/datasheet.py` in a fresh clone
+     - rc 1, naming every configuration's run
+   * - N3
+     - `make typ` does not reproduce the README's figures
+     - it runs with the servo off: step_levels 1.209 mV against the README's 0.001
+     - low
+     - the README says what `make typ` runs and quotes the figures it prints
+     - `make typ`
+     - `make typ` (typ, servo off, whole macro extracted) prints level_err_mv 1.184 and
+       slew_vus 43.33, the figures the README quotes
+   * - N4
+     - out-of-range arguments pass silently
+     - `make wake TEMP=400` exits 0 with "met"; the gate was not parked
+     - low
+     - `make wake` refuses a TEMP outside -40 to 125 C and a VDD outside 3.0 to 3.6 V, with the
+       range in the message
+     - `tests/test_make_guards.py` (pytest): TEMP=400, VDD=2.5, TEMP=hot, and the range ends
+     - passes
+   * - N5
+     - plots lack what a datasheet curve shows
+     - step without its 20/80 % marks; loop plot without slow and slow_hot; noise total not marked;
+       layout without a scale bar
+     - low
+     - the layout picture now has a scale bar and its cells named (`tools/layout_png.py`); the
+       other plots: next issue
+     - `make layout-png`; next issue
+     - the macro's picture has both; the other plots not changed yet
+
 3 Changes to the plan
 =====================
 

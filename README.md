@@ -9,10 +9,11 @@ Fig. 2b, folded for swing), ported from a split 2 V, 0.5 um design to one rail. 
 specification (binding rows, section 6; stretch rows, section 7); the design follows the pleat-drive
 architecture, with the changes listed in the design review table (Design review, changes to the plan).
 
-**Status: the whole specification built.** Every binding row and every project row is met at every
-corner with the follower core fvf_core drawn (`layout/fvf_core.tcl`, DRC and LVS clean) and its
-extracted netlist in every bench; the other four cells are simulated from their schematics. The
-mismatch rows hold in all 30 samples. The enable input (a Schmitt trigger and a glitch filter) and
+**Status: the whole macro drawn.** All five cells are drawn (`layout/*.tcl`), and
+`layout/pleat_drive.tcl` assembles them into the hard macro with its LEF; each cell and the macro
+pass DRC and LVS in their own sign-offs. Every bench simulates one flat extraction of the whole
+macro, the straps between its cells included, and the results table below gives each row at every
+corner on it. The mismatch rows are run over 30 samples. The enable input (a Schmitt trigger and a glitch filter) and
 the bias fail-safe (with a replica of the IBIAS pin's charge) hold against the review's cases G1 to G3
 at every corner. The Python model agrees with the transistors on wake-up time at every corner
 (model_wake), and the datasheet is `doc/datasheet.md` (`make datasheet`); `signoff/pending` is
@@ -24,7 +25,7 @@ empty. Each sign-off's last line is its verdict, and only SIGNOFF PASS is signed
             EN  IBIAS                                                  VDD
              |    |                                                     |
       +------v----v------+ VBN VCN VBP   +------------------------------+-----------+
-      |   bias_mirror    |-------------->|            fvf_core (drawn)              |
+      |   bias_mirror    |-------------->|                 fvf_core                 |
       | IBIAS switch (R8)|-- ENB --+     | MP2 follower: gate VIN, source FB -> X   |
       | start-up (R6)    |-- ENQ --|--+  | MP2S replica -> class-AB X sink (F1)     |
       | bias present (F4)|         |  |  | X sink, X clamp; MNF fold X -> ZDRV      |
@@ -49,12 +50,13 @@ empty. Each sign-off's last line is its verdict, and only SIGNOFF PASS is signed
 ## Results
 
 The table below is written by `python3 tools/results_table.py` from the spec tables
-(`spec/table.md` and `spec/values.csv` under `build/signoff/`) of the CI run `make test`, that is
-`signoff run signoff/fvf_core.toml` and `signoff run signoff/pleat_drive.toml`: all four corners
-(typ, slow, slow_hot, fast), both gate levels where a row sets them, mismatch rows over 30 samples and
-shift_error over 50 samples at typ. The last column says which netlists the row's benches simulated:
-in the main configuration fvf_core is extracted from its layout and the other four cells come from
-their schematics. Rerun both sign-offs and the script to refresh it.
+(`spec/table.md` and `spec/values.csv` under `build/signoff/`) of the CI run `make test`, which runs
+every configuration in `signoff/`: the main one, `signoff run signoff/pleat_drive.toml`, at all four
+corners (typ, slow, slow_hot, fast), both gate levels where a row sets them, mismatch rows over 30
+samples and shift_error over 50 samples at typ; then each drawn block's own rows. The last column
+says which netlists the row's benches simulated: in the main configuration, the flat extraction of
+the whole macro, the straps between its cells included. A mismatch row gives the least and greatest
+of its samples at typ. Rerun the sign-offs and the script to refresh it.
 
 <!-- results:begin -->
 | Row | Limit | Value at typ | Worst (where) | Status | Netlists |
@@ -100,13 +102,23 @@ From the project's root, on a machine with the tools below and the IHP SG13G2 ki
 
 ```
 make typ      # the whole buffer at typical: the 1.2 -> 2.4 -> 1.2 V gate step, its slew and overshoot
-make test     # the README's test command: xschem netlists, the drawn core, pytest, both sign-offs, the datasheet
+make test     # the README's test command: xschem netlists, the drawn macro, pytest, every sign-off, the datasheet
 ```
+
+`make typ` runs the bench `step` alone at typ with the level servo off
+(`signoff sim signoff/pleat_drive.toml step --corner typ --at servo=0 --samples 0`): the input steps
+by the nominal level shift of `netlist/pleat_drive.spice` instead of being servoed onto 1.2 and
+2.4 V, so its level error is that of the nominal shift, not the step_levels row of the table below
+(which the sign-off runs with the servo). It prints, on the whole
+macro extracted (this commit, typ): gate levels 1.201 and 2.399 V (level_err_mv 1.184), slew
+43.3 V/us rising and 73.8 V/us falling with 2 ns input edges (slew_vus 43.33), 34.8 V/us falling
+with 30 ns input edges, and overshoot 15.5 mV on the rising edge.
 
 Also: `make wake CORNER=slow TEMP=-40` (an enable edge from power-down, gate parked at VDD: the time to
 settle within 20 mV, at vg = 1.2 and 2.4 V; TEMP defaults to the corner's own), `make signoff`, and
 `signoff sim signoff/pleat_drive.toml BENCH --corner typ` for any one bench (`--schematic` simulates
-fvf_core's schematic instead of its extraction). `make cell-checks` runs each leaf cell's check deck
+the schematics instead of the macro's extraction). `make wake` refuses a TEMP outside -40 to 125 C
+and a VDD outside 3.0 to 3.6 V. `make cell-checks` runs each leaf cell's check deck
 (`bench/cells/`) at typ; `make crossings` runs them once at each crossing of the specification's ranges
 (outside CI) and writes `doc/crossings.md`. `make pytest` runs the tests of the project's own scripts
 (`tests/`), the measurement code `model/measure.py` among them. `make model` runs the model bench at each
@@ -114,24 +126,36 @@ corner and prints the model's agreement with the transistors (wake, slew, level 
 `make model-thd`, `make model-noise` and `make model-wake-pd` (outside CI, typ) write the model's long
 records beside a few transistor spot checks: THD against amplitude and frequency, the gate noise
 spectrum, and wake against the power-down time before it (`doc/model/`).
-`make datasheet` writes `doc/datasheet.md` and its plots from the last runs of both sign-offs, after
-running the porting section's comparison decks (`bench/port/`, about a minute).
+`make datasheet` writes `doc/datasheet.md` and its plots from the last runs of every sign-off
+(it names any run that is missing), after running the porting section's comparison decks
+(`bench/port/`, about a minute).
 
-The drawn core:
+The drawn macro:
 
 ```
-make layout       # layout/fvf_core.tcl in Magic -> build/layout/fvf_core.gds
-make core-drc     # the kit's DRC deck, then LU.b and wide-line spacing (tools/core_rules.py)
-make core-lvs     # the drawn core against xschem/fvf_core.sch
-make core-pex     # extraction: build/extracted/fvf_core.spice, which every bench simulates
-make layout-png   # doc/img/fvf_core_layout.png
+make layout       # layout/CELL.tcl in Magic -> build/layout/CELL.gds for the five cells, then
+                  # layout/pleat_drive.tcl -> build/layout/pleat_drive.gds and pleat_drive.lef
+make drc          # each block's DRC (the kit's deck), then LU.b and wide-line spacing (tools/core_rules.py)
+make lvs          # each cell against its schematic, the macro against netlist/pleat_drive.spice
+make pex          # each block's extraction; build/extracted/pleat_drive.spice is what every bench simulates
+make core-drc     # the same three for the core alone: core-drc, core-lvs, core-pex
+make layout-png   # doc/img/pleat_drive_layout.png
 ```
 
-![fvf_core as drawn](doc/img/fvf_core_layout.png)
+The macro is 284.8 x 56.6 um (16,119 um2 against 20,000 um2; `signoff run signoff/macro.toml`,
+typ). bias_mirror stands at the left edge with its capacitors, cm_inverter beside the core's Y and
+ZDRV ends, fvf_core with Cc at the right, and wake_precharge and pd_clamp under the core's output
+devices. The VDD rail runs along the top with VIN over it; the VSS rail and the logic tracks (ENQ,
+ENB, and a free track for one more logic input) run along the bottom; GATE and FB leave as
+separate straps at the right edge, toward the pass device. Pins: VIN, IBIAS and EN on the left
+edge, GATE and FB on the right, VDD and VSS on the rails.
+
+![pleat_drive as drawn](doc/img/pleat_drive_layout.png)
 
 Tools:
-- ngspice 45 (with the kit's OSDI models), xschem (netlists the leaf cells), Magic (draws and extracts
-  the core), GNU make, Python 3.11 with pytest, numpy, scipy, matplotlib and klayout;
+- ngspice 45 (with the kit's OSDI models), xschem (netlists the leaf cells), Magic (draws the cells
+  and the macro, writes the LEF), GNU make, Python 3.11 with pytest, numpy, scipy, matplotlib and
+  klayout;
 - `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 
@@ -143,11 +167,12 @@ Tools:
 |---|---|
 | leaf cells (xschem schematics and symbols) | `xschem/bias_mirror`, `fvf_core`, `cm_inverter`, `wake_precharge`, `pd_clamp` (`.sch`, `.sym`); `xschem/xschemrc`. The first placement of bias_mirror, cm_inverter, wake_precharge and pd_clamp was written by throwaway scripts of the first cut (not kept) and has been edited by hand since; fvf_core.sch was rewritten by hand in this issue |
 | top level (hand-written SPICE), nominal level shift | `netlist/pleat_drive.spice` |
-| drawn core (Magic script), its picture | `layout/fvf_core.tcl`; `tools/layout_png.py`, `doc/img/fvf_core_layout.png` |
-| latch-up and wide-line spacing measure of the drawn core | `tools/core_rules.py` (tested in `tests/test_core_rules.py`) |
+| drawn cells and macro (Magic scripts), the drawing procedures they share, the rhigh mark, the picture | `layout/bias_mirror.tcl`, `fvf_core.tcl`, `cm_inverter.tcl`, `wake_precharge.tcl`, `pd_clamp.tcl`, `pleat_drive.tcl`; `layout/draw.tcl`; `tools/gds_marks.py`; `tools/layout_png.py`, `doc/img/pleat_drive_layout.png` |
+| latch-up and wide-line spacing measure of each drawn block | `tools/core_rules.py` (tested in `tests/test_core_rules.py`) |
 | benches (plain ngspice decks), load and enable fixtures, servo | `bench/*.sp`, `bench/load.spice`, `bench/servo.spice`; the core's own bench `bench/core.sp`; cell checks in `bench/cells/` |
 | sign-off configuration, locked limits, open items | `signoff/pleat_drive.toml`, `signoff/pleat_drive.limits.toml`, `signoff/pending` |
 | the drawn core's sign-off (drc, lvs, pex, area) | `signoff/fvf_core.toml`, `signoff/fvf_core.limits.toml` (locked) |
+| the other drawn blocks' sign-offs (drc, lvs, pex, a check deck's row, area; the macro's lef and its fault) | `signoff/bias_mirror.toml`, `cm_inverter.toml`, `wake_precharge.toml`, `pd_clamp.toml`, `macro.toml`, `signoff/drawn.limits.toml` (locked); `bench/cells/run_check.py` |
 | planted faults (deliberate test bugs) | `tests/faults/*.patch` |
 | measurement code: ngspice raw and wrdata files, slew, settling, tau, loop margins | `model/measure.py` |
 | tests of the project's own scripts | `tests/`; `tests/test_measure.py` on cases that `tests/cases/make_cases.py` writes into `tests/cases/` at each run (waveforms, not committed) and on a small RC deck it runs in ngspice |
