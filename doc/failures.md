@@ -453,3 +453,15 @@ where the assembly is named.
     cc_oversized: VBP shorted to VCN in LVS). cm_inverter's pads were reached by Metal3 stubs
     that ran past bias_mirror's. Fix: cm_inverter's VBP and VBN take Metal4 drops from the
     Metal5 lines over the cell's left edge.
+79. **Supply under mismatch 80.8 uA against 80** (second whole-macro run, typ, vg 2.4 V, sample
+    22; mean 70.1 uA, sigma 3.7 uA over the 60 runs, against 60 to 72 uA on the schematics).
+    Cause: the drawn macro's quiescent sits about 2.6 uA higher, and the samples draw their
+    mismatch afresh on the renumbered devices of the extraction. A first try narrowed MN1R to
+    0.6 um and raised the supply (a narrower replica at the same current mirrors more into MN1).
+    Fix: MN1R 0.7 um, so that MN1 rests lower: 62.9 to 76.1 uA over the 60 runs
+    (`signoff sim signoff/pleat_drive.toml supply --corner typ`).
+80. **Open: the sinking output resistance depends on the solver's gmin at slow_hot** (rout, vg
+    2.4 V, 200 uA sunk: 7.3 Ohm with KLU and ngspice's default gmin of 1e-12 S, 61.7 Ohm with
+    gmin 1e-15 S and a 1e15 Ohm shunt on every node). A node in the sinking path is held by
+    conductances of that size at 125 C. The rout deck keeps the setting that gives the larger
+    figure, which meets the row (100 Ohm); the node is not yet found.
