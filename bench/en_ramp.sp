@@ -5,6 +5,10 @@
 .include bench/load.spice
 .include bench/servo.spice
 
+* Solver: the default one with a smaller gmin and a shunt on every node; on KLU, which the
+* sign-off sets for the other decks, a transient stopped as the input stage switched.
+.options sparse gmin=1e-15 rshunt=1e15
+
 * R  enabled at vg, EN low 2 to 20 us, then a 10 us ramp back to VDD
 * T  enabled at vg, EN at VDD: the reference of H
 * H  input from T's servo; EN falls from VDD to VDD - 0.6 V at 2 to 3 us

@@ -465,3 +465,7 @@ where the assembly is named.
     gmin 1e-15 S and a 1e15 Ohm shunt on every node). A node in the sinking path is held by
     conductances of that size at 125 C. The rout deck keeps the setting that gives the larger
     figure, which meets the row (100 Ohm); the node is not yet found.
+81. **A slow EN ramp stopped the transient on KLU** (CI run, en_ramp at typ, vg 1.2 V: "timestep
+    too small" at 27.05 us, as the enable's input stage switched). Fix: the en_ramp deck sets the
+    default solver with gmin 1e-15 S and the node shunt, as rout, pdentry and no_bias do; the
+    eight runs then give 0.0004 to 0.0053 mV against 30.
