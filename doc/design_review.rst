@@ -287,7 +287,10 @@ The table below lists the findings in the order the reviews made them.
        netlist
      - every bench of `signoff run signoff/pleat_drive.toml` (its spec table names the netlist
        simulated: the whole macro extracted)
-     - @@P4
+     - every bench of the main sign-off simulates the macro's flat extraction (the Netlists
+       column of the README's table); in it Y carries 23.7 fF, ZDRV 19.7 fF, CB 23.1 fF and GATE
+       28.9 fF (the step bench's netlist at typ), against the fallback's floor of 20, 20, 10 and
+       20 fF; gain margin at least 9.27 dB (gm_load, fast, +500 uA, vg 2.4 V)
    * - P5
      - the starting floorplan did not match the drawn core
      - GATE could not leave at a right edge beside MP1 and behind Cc both; the precharge and clamp
@@ -300,7 +303,7 @@ The table below lists the findings in the order the reviews made them.
      - the macro's DRC, LVS and LEF (`signoff run signoff/macro.toml`); the planted fault
        `tests/faults/fb_on_gate_track.patch` must fail its LVS
      - `signoff run signoff/macro.toml` (typ): DRC, LVS (96 devices and 7 ports) and LEF pass;
-       area 16,119 um2; the planted fault is caught (faults check passes)
+       area 16,175 um2; the planted fault is caught (faults check passes)
    * - S1
      - supply steps and ripple reach the gate through the pad to VDD (round 3 review)
      - 300 mV VDD steps with 10 ns edges move the gate +139 / -372 mV (slow)
@@ -425,19 +428,22 @@ The redesign of corners, mismatch and the drawn core changed the plan as follows
 4 Other reports
 ===============
 
-The run that fills the table also reports the following.
+The CI run of this commit (`make test`, every configuration in `signoff/`, the main one on the
+whole macro's extraction) also reports the following.
 
-- The level-shift error under mismatch (shift_error, 50 samples at typ) spans -33.4 to +28.2 mV
+- The level-shift error under mismatch (shift_error, 50 samples at typ) spans -34.9 to +37.7 mV
   (mean +- 3 sigma), untrimmed. The plan's design target of 3 sigma <= 10 mV is not met; it is no
   limit of the specification.
-- The stretch rows hold at typ: gate noise 243.7 uVrms (limit 300) and THD -80.1 dB (limit -40;
-  -52.0 dB before the thd bench stopped measuring its own DC: Design failures, item 58).
-- The drawn core's own sign-off (`signoff run signoff/fvf_core.toml`) passes: DRC, LVS and
-  extraction clean, fold_peak 46.9 to 50.0 uA at the four corners, area 2552 um2 against the
-  plan's 20,000 um2. Its planted layout fault follower_well_on_vdd is caught by LVS.
-- The main sign-off's faults check passes: no_classab_sink fails the slew row, low_loop_gain
-  fails the rout row, and cc_oversized (Cc at four times its area) fails the slew row.
-- Both sign-offs end SIGNOFF PASS, and `signoff/pending` is empty.
+- The stretch rows hold at typ: gate noise 239.7 uVrms (limit 300) and THD -80.1 dB (limit -40).
+- Each drawn block's own sign-off passes, with DRC, LVS and extraction clean: bias_mirror (supply
+  besides IBIAS 7.57 uA at worst, 7,246 um2), cm_inverter (quiescent 5.17 uA, 573 um2),
+  wake_precharge (CB parked in 0.034 us, 69 um2), pd_clamp (gate parked in 0.17 us, 166 um2),
+  fvf_core (fold_peak 46.9 uA at worst, 2,552 um2) and the macro (16,175 um2 against 20,000, its
+  LEF, its supply alone 67.6 uA at typ). The planted layout faults follower_well_on_vdd (core)
+  and fb_on_gate_track (macro) are caught by LVS.
+- The main sign-off's faults check passes: no_classab_sink and cc_oversized fail the slew row,
+  precharge_on_enb fails the rout row.
 - Known weak points with no row, recorded in Design failures: a 50 ns EN-low pulse at fast wakes
   with 192 mV of undershoot (item 48); losing the reference while enabled dips the gate by 236 to
-  376 mV before it parks (item 49); the model's THD reads 6 to 9 dB high (item 60).
+  376 mV before it parks (item 49); the model's THD reads 6 to 9 dB high (item 60); the sinking
+  output resistance at slow_hot depends on the simulator's gmin (item 80).

@@ -552,7 +552,7 @@ def write(main, core, blocks, port):
         f"straight wires by coordinates, the procedures in `layout/draw.tcl`), and "
         f"`layout/pleat_drive.tcl` places the five cells and joins them with straps: Metal4 "
         f"rails and verticals, Metal5 tracks, Metal3 inside the cells. The macro's bounding box "
-        f"is {number(macro_area[0])} um2 against 20,000 um2, and Magic writes its LEF "
+        f"is {macro_area[0]:,.0f} um2 against 20,000 um2, and Magic writes its LEF "
         f"(`build/layout/pleat_drive.lef`). The table below gives each block's area and checks "
         f"from its run.\n")
     lines = []
@@ -560,7 +560,7 @@ def write(main, core, blocks, port):
         checks = run.report["checks"]
         area_row = next(row for row in run.rows() if row["name"] == "area")
         found, _ = row_worst(run, "area")
-        lines.append([f"`{run.config}`", number(found[0]), number(area_row["max"]),
+        lines.append([f"`{run.config}`", f"{found[0]:,.0f}", f"{area_row['max']:,.0f}",
                       checks["drc"]["status"], checks["lvs"]["status"], checks["pex"]["status"],
                       checks.get("lef", {}).get("status", "-")])
     add(table(["run", "area (um2)", "budget (um2)", "DRC", "LVS", "extraction", "LEF"], lines)

@@ -142,7 +142,7 @@ make core-drc     # the same three for the core alone: core-drc, core-lvs, core-
 make layout-png   # doc/img/pleat_drive_layout.png
 ```
 
-The macro is 284.8 x 56.6 um (16,119 um2 against 20,000 um2; `signoff run signoff/macro.toml`,
+The macro is 285.8 x 56.6 um (16,175 um2 against 20,000 um2; `signoff run signoff/macro.toml`,
 typ). bias_mirror stands at the left edge with its capacitors, cm_inverter beside the core's Y and
 ZDRV ends, fvf_core with Cc at the right, and wake_precharge and pd_clamp under the core's output
 devices. The VDD rail runs along the top with VIN over it; the VSS rail and the logic tracks (ENQ,
