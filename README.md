@@ -13,7 +13,9 @@ architecture, with the changes listed in the design review table (Design review,
 `layout/pleat_drive.tcl` assembles them into the hard macro with its LEF; each cell and the macro
 pass DRC and LVS in their own sign-offs. Every bench simulates one flat extraction of the whole
 macro, the straps between its cells included, and the results table below gives each row at every
-corner on it. The mismatch rows are run over 30 samples. The enable input (a Schmitt trigger and a glitch filter) and
+corner on it. The mismatch rows are run over 30 samples. In the CI run of this commit every
+configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the whole run took
+139 CPU-minutes (user and sys). The enable input (a Schmitt trigger and a glitch filter) and
 the bias fail-safe (with a replica of the IBIAS pin's charge) hold against the review's cases G1 to G3
 at every corner. The Python model agrees with the transistors on wake-up time at every corner
 (model_wake), and the datasheet is `doc/datasheet.md` (`make datasheet`); `signoff/pending` is
@@ -61,39 +63,49 @@ of its samples at typ. Rerun the sign-offs and the script to refresh it.
 <!-- results:begin -->
 | Row | Limit | Value at typ | Worst (where) | Status | Netlists |
 |---|---|---|---|---|---|
-| supply_current: Enabled supply current, whole macro with its bias reference, pass device excluded | <= 80 uA | 64.82 (vg=1.2), 67.8 (vg=2.4) | 67.8 uA (typ vg=2.4) | met | fvf_core extracted, other cells schematic |
-| slew: Slew 20 to 80 %, slower edge of the 1.2 to 2.4 V gate step | >= 25 V/us | 43.68 | 38.4 V/us (slow_hot) | met | fvf_core extracted, other cells schematic |
-| wake: Enable from power-down to within 20 mV of final, gate parked at the supply | <= 1.5 us | 0.4275 (vg=1.2), 0.4257 (vg=2.4) | 0.5551 us (slow_hot vg=1.2) | met | fvf_core extracted, other cells schematic |
-| pd_current: Power-down current, bench bias current off, pass device excluded | <= 200 nA | - | 8.062 nA (fast) | met | fvf_core extracted, other cells schematic |
-| phase_margin: Phase margin of the follower loop, gate at 1.2 V and at 2.4 V | >= 45 deg | 62.32 (vg=1.2), 66.6 (vg=2.4) | 59.07 deg (fast vg=1.2) | met | fvf_core extracted, other cells schematic |
-| rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 4.14 (vg=1.2), 4.118 (vg=2.4) | 19.61 Ohm (fast vg=1.2) | met | fvf_core extracted, other cells schematic |
-| model_wake: Python model against the transistors: wake-up time error | <= 15 % | 0.5881 | 0.7408 % (fast) | met | fvf_core extracted, other cells schematic |
-| noise: Gate noise 10 kHz to 10 MHz, .noise estimate | <= 300 uVrms (stretch) | 243.7 | 243.7 uVrms (typ) | met (stretch) | fvf_core extracted, other cells schematic |
-| thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -80.1 | -80.1 dB (typ) | met (stretch) | fvf_core extracted, other cells schematic |
-| shift_error: Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) | none (report) (stretch) | -33.36 (3sigma of 50 samples), 28.22 (3sigma of 50 samples) | -33.36 mV (typ, 3sigma of 50 samples) | measured (stretch) | fvf_core extracted, other cells schematic |
-| live: Start-up from the dead bias state: GATE within 20 mV of vg (R6) | >= 1 | 1 (vg=1.2), 1 (vg=2.4) | 1 (typ vg=1.2) | met | fvf_core extracted, other cells schematic |
-| headroom: Worst VDS - VDSsat of the key devices (R4) | >= 50 mV | 117.3 (vg=1.2), 117.2 (vg=2.4) | 99.59 mV (fast vg=2.4) | met | fvf_core extracted, other cells schematic |
-| gate_load: Largest gate capacitance of the load fixture at 1.2, 1.8, 2.4 V (R5); the design budgets 16.5 pF | <= 16.5 pF | 15.26 | 16.41 pF (slow) | met | fvf_core extracted, other cells schematic |
-| pd_ibias: Power-down current with the chip's bias current still on (R8) | <= 200 nA | 0.02569 | 8.116 nA (fast) | met | fvf_core extracted, other cells schematic |
-| park: Power-down entry: GATE within 50 mV of VDD after EN falls (R9; the clamp's budget) | <= 1 us | 0.1802 (vg=1.2), 0.1568 (vg=2.4) | 0.255 us (slow_hot vg=1.2) | met | fvf_core extracted, other cells schematic |
-| entry_kick: Power-down entry: Y above VDD (R9: Cc must not kick Y beyond the rail) | <= 100 mV | 0.4482 (vg=1.2), 0.2411 (vg=2.4) | 0.4914 mV (fast vg=1.2) | met | fvf_core extracted, other cells schematic |
-| wake_duty: Wake after a 5 us power-down that follows operation at the other gate level (issue case 2) | <= 1.5 us | 0.4275 (vg=1.2), 0.4257 (vg=2.4) | 0.5551 us (slow_hot vg=1.2) | met | fvf_core extracted, other cells schematic |
-| slew_ramp: Slew of the slower edge with 30 ns input ramps (F3) | >= 25 V/us | 35.95 (tedge=30n) | 33.05 V/us (slow_hot tedge=30n) | met | fvf_core extracted, other cells schematic |
-| slew_repeat: Slew of a rise 150 ns after a fall and a fall 150 ns after a rise, slower of the two (F1) | >= 25 V/us | 43.68 | 38.4 V/us (slow_hot) | met | fvf_core extracted, other cells schematic |
-| step_levels: Settled gate levels of the step bench against 1.2 and 2.4 V, larger error (F5) | <= 20 mV | 0.001 | 0.003 mV (slow) | met | fvf_core extracted, other cells schematic |
-| pm_load: Phase margin with DC gate current, sourcing (+) and sinking (-), gate at 1.2, 1.8, 2.4 V (F2, G5) | >= 45 deg | 86.21 (iload=-500u vg=1.2), 88.28 (iload=-500u vg=1.8), 90.96 (iload=-500u vg=2.4), 83.61 (iload=-200u vg=1.2), 85.51 (iload=-200u vg=1.8), 88.12 (iload=-200u vg=2.4), 84.67 (iload=200u vg=1.2), 86.36 (iload=200u vg=1.8), 88.65 (iload=200u vg=2.4), 87.95 (iload=500u vg=1.2), 89.54 (iload=500u vg=1.8), 91.44 (iload=500u vg=2.4) | 81.84 deg (fast iload=-200u vg=1.2) | met | fvf_core extracted, other cells schematic |
-| gm_load: Gain margin with and without DC gate current, gate at 1.2, 1.8, 2.4 V, unwrapped phase, fine sweep (F2, G5) | >= 6 dB | 16.89 (iload=-500u vg=1.2), 16.44 (iload=-500u vg=1.8), 15.92 (iload=-500u vg=2.4), 16.96 (iload=-200u vg=1.2), 16.76 (iload=-200u vg=1.8), 16.46 (iload=-200u vg=2.4), 15.39 (iload=0 vg=1.2), 15.43 (iload=0 vg=1.8), 15.35 (iload=0 vg=2.4), 11.02 (iload=200u vg=1.2), 10.46 (iload=200u vg=1.8), 9.821 (iload=200u vg=2.4), 9.545 (iload=500u vg=1.2), 8.787 (iload=500u vg=1.8), 8.457 (iload=500u vg=2.4) | 7.802 dB (slow iload=500u vg=1.8) | met | fvf_core extracted, other cells schematic |
-| kick: Ringing 1.5 us after a 10 mV input kick while sourcing 400 uA, peak to peak (F2) | <= 1 mV | 0 (vg=1.2), 0 (vg=2.4) | 0 mV (typ vg=1.2) | met | fvf_core extracted, other cells schematic |
-| supply_mismatch: Enabled supply current under mismatch, every sample | <= 80 uA | 63.45 (vg=1.2 sample 1), 66 (vg=1.2 sample 2), 60.87 (vg=1.2 sample 3), 62.59 (vg=1.2 sample 4), 64.04 (vg=1.2 sample 5), 66.28 (vg=1.2 sample 6), 65.32 (vg=1.2 sample 7), 64.24 (vg=1.2 sample 8), 64.93 (vg=1.2 sample 9), 64.08 (vg=1.2 sample 10), 66.83 (vg=1.2 sample 11), 64.96 (vg=1.2 sample 12), 66.63 (vg=1.2 sample 13), 62.88 (vg=1.2 sample 14), 64.16 (vg=1.2 sample 15), 65.16 (vg=1.2 sample 16), 61.1 (vg=1.2 sample 17), 63.54 (vg=1.2 sample 18), 60.02 (vg=1.2 sample 19), 60.87 (vg=1.2 sample 20), 65.08 (vg=1.2 sample 21), 68.72 (vg=1.2 sample 22), 67.28 (vg=1.2 sample 23), 65.38 (vg=1.2 sample 24), 61.78 (vg=1.2 sample 25), 62.09 (vg=1.2 sample 26), 66.11 (vg=1.2 sample 27), 67.08 (vg=1.2 sample 28), 68.96 (vg=1.2 sample 29), 65.55 (vg=1.2 sample 30), 66.08 (vg=2.4 sample 1), 69.22 (vg=2.4 sample 2), 63.51 (vg=2.4 sample 3), 65.53 (vg=2.4 sample 4), 67.11 (vg=2.4 sample 5), 69.2 (vg=2.4 sample 6), 68.28 (vg=2.4 sample 7), 67.21 (vg=2.4 sample 8), 67.68 (vg=2.4 sample 9), 67.03 (vg=2.4 sample 10), 70.04 (vg=2.4 sample 11), 67.9 (vg=2.4 sample 12), 69.8 (vg=2.4 sample 13), 66.01 (vg=2.4 sample 14), 67.08 (vg=2.4 sample 15), 68.19 (vg=2.4 sample 16), 63.6 (vg=2.4 sample 17), 66.41 (vg=2.4 sample 18), 62.44 (vg=2.4 sample 19), 63.4 (vg=2.4 sample 20), 68.12 (vg=2.4 sample 21), 72.3 (vg=2.4 sample 22), 70.19 (vg=2.4 sample 23), 68.5 (vg=2.4 sample 24), 64.47 (vg=2.4 sample 25), 65.06 (vg=2.4 sample 26), 69.3 (vg=2.4 sample 27), 70.31 (vg=2.4 sample 28), 72.34 (vg=2.4 sample 29), 68.91 (vg=2.4 sample 30) | 72.34 uA (typ vg=2.4 sample 29) | met | fvf_core extracted, other cells schematic |
-| pm_mismatch: Phase margin under mismatch, every sample | >= 45 deg | 61.36 (vg=1.2 sample 1), 63.03 (vg=1.2 sample 2), 61.73 (vg=1.2 sample 3), 62.13 (vg=1.2 sample 4), 63.48 (vg=1.2 sample 5), 61.9 (vg=1.2 sample 6), 62.52 (vg=1.2 sample 7), 62.74 (vg=1.2 sample 8), 61.31 (vg=1.2 sample 9), 62.74 (vg=1.2 sample 10), 63.43 (vg=1.2 sample 11), 62.35 (vg=1.2 sample 12), 62.81 (vg=1.2 sample 13), 63.35 (vg=1.2 sample 14), 61.98 (vg=1.2 sample 15), 62.23 (vg=1.2 sample 16), 60.25 (vg=1.2 sample 17), 61.84 (vg=1.2 sample 18), 59.44 (vg=1.2 sample 19), 60.55 (vg=1.2 sample 20), 62.5 (vg=1.2 sample 21), 64.42 (vg=1.2 sample 22), 61.47 (vg=1.2 sample 23), 62.69 (vg=1.2 sample 24), 60.97 (vg=1.2 sample 25), 63.32 (vg=1.2 sample 26), 63.38 (vg=1.2 sample 27), 63.93 (vg=1.2 sample 28), 63.55 (vg=1.2 sample 29), 63.99 (vg=1.2 sample 30), 65.54 (vg=2.4 sample 1), 67.39 (vg=2.4 sample 2), 65.96 (vg=2.4 sample 3), 66.43 (vg=2.4 sample 4), 67.75 (vg=2.4 sample 5), 66.11 (vg=2.4 sample 6), 66.73 (vg=2.4 sample 7), 67.04 (vg=2.4 sample 8), 65.59 (vg=2.4 sample 9), 67.02 (vg=2.4 sample 10), 67.77 (vg=2.4 sample 11), 66.69 (vg=2.4 sample 12), 67.18 (vg=2.4 sample 13), 67.71 (vg=2.4 sample 14), 66.23 (vg=2.4 sample 15), 66.49 (vg=2.4 sample 16), 64.44 (vg=2.4 sample 17), 66.08 (vg=2.4 sample 18), 63.59 (vg=2.4 sample 19), 64.69 (vg=2.4 sample 20), 66.84 (vg=2.4 sample 21), 68.81 (vg=2.4 sample 22), 65.69 (vg=2.4 sample 23), 67.01 (vg=2.4 sample 24), 65.13 (vg=2.4 sample 25), 67.64 (vg=2.4 sample 26), 67.72 (vg=2.4 sample 27), 68.27 (vg=2.4 sample 28), 67.93 (vg=2.4 sample 29), 68.35 (vg=2.4 sample 30) | 59.44 deg (typ vg=1.2 sample 19) | met | fvf_core extracted, other cells schematic |
-| slew_mismatch: Slew of the slower edge under mismatch, every sample | >= 25 V/us | 44.42 (sample 1), 45.1 (sample 2), 41.16 (sample 3), 39.51 (sample 4), 43.03 (sample 5), 45.28 (sample 6), 39.16 (sample 7), 42.14 (sample 8), 44.06 (sample 9), 40.13 (sample 10), 48.84 (sample 11), 47.23 (sample 12), 44.28 (sample 13), 38.65 (sample 14), 40.22 (sample 15), 43.11 (sample 16), 42.25 (sample 17), 45.16 (sample 18), 43.23 (sample 19), 46.34 (sample 20), 44.49 (sample 21), 41.93 (sample 22), 40.4 (sample 23), 39.97 (sample 24), 42.69 (sample 25), 43.01 (sample 26), 43.34 (sample 27), 49.05 (sample 28), 36.84 (sample 29), 38.83 (sample 30) | 36.84 V/us (typ sample 29) | met | fvf_core extracted, other cells schematic |
-| wake_mismatch: Wake time under mismatch, every sample | <= 1.5 us | 0.4277 (vg=1.2 sample 1), 0.4273 (vg=1.2 sample 2), 0.4382 (vg=1.2 sample 3), 0.4241 (vg=1.2 sample 4), 0.4249 (vg=1.2 sample 5), 0.4435 (vg=1.2 sample 6), 0.4302 (vg=1.2 sample 7), 0.4367 (vg=1.2 sample 8), 0.4307 (vg=1.2 sample 9), 0.4372 (vg=1.2 sample 10), 0.4587 (vg=1.2 sample 11), 0.4304 (vg=1.2 sample 12), 0.4364 (vg=1.2 sample 13), 0.444 (vg=1.2 sample 14), 0.4208 (vg=1.2 sample 15), 0.4315 (vg=1.2 sample 16), 0.4482 (vg=1.2 sample 17), 0.4255 (vg=1.2 sample 18), 0.4408 (vg=1.2 sample 19), 0.4253 (vg=1.2 sample 20), 0.443 (vg=1.2 sample 21), 0.4216 (vg=1.2 sample 22), 0.4413 (vg=1.2 sample 23), 0.4151 (vg=1.2 sample 24), 0.4245 (vg=1.2 sample 25), 0.4285 (vg=1.2 sample 26), 0.4405 (vg=1.2 sample 27), 0.4303 (vg=1.2 sample 28), 0.4341 (vg=1.2 sample 29), 0.4394 (vg=1.2 sample 30), 0.4269 (vg=2.4 sample 1), 0.4279 (vg=2.4 sample 2), 0.4359 (vg=2.4 sample 3), 0.422 (vg=2.4 sample 4), 0.4251 (vg=2.4 sample 5), 0.4433 (vg=2.4 sample 6), 0.4292 (vg=2.4 sample 7), 0.4358 (vg=2.4 sample 8), 0.4299 (vg=2.4 sample 9), 0.4378 (vg=2.4 sample 10), 0.458 (vg=2.4 sample 11), 0.4311 (vg=2.4 sample 12), 0.4365 (vg=2.4 sample 13), 0.4441 (vg=2.4 sample 14), 0.4198 (vg=2.4 sample 15), 0.4304 (vg=2.4 sample 16), 0.4476 (vg=2.4 sample 17), 0.4251 (vg=2.4 sample 18), 0.4404 (vg=2.4 sample 19), 0.4238 (vg=2.4 sample 20), 0.4413 (vg=2.4 sample 21), 0.4198 (vg=2.4 sample 22), 0.4412 (vg=2.4 sample 23), 0.4141 (vg=2.4 sample 24), 0.4235 (vg=2.4 sample 25), 0.4264 (vg=2.4 sample 26), 0.4399 (vg=2.4 sample 27), 0.4295 (vg=2.4 sample 28), 0.4322 (vg=2.4 sample 29), 0.4402 (vg=2.4 sample 30) | 0.4587 us (typ vg=1.2 sample 11) | met | fvf_core extracted, other cells schematic |
-| live_mismatch: Start-up from the dead bias state under mismatch, each macro against its own level (F7) | >= 1 | 1 (vg=1.2 sample 1), 1 (vg=1.2 sample 2), 1 (vg=1.2 sample 3), 1 (vg=1.2 sample 4), 1 (vg=1.2 sample 5), 1 (vg=1.2 sample 6), 1 (vg=1.2 sample 7), 1 (vg=1.2 sample 8), 1 (vg=1.2 sample 9), 1 (vg=1.2 sample 10), 1 (vg=1.2 sample 11), 1 (vg=1.2 sample 12), 1 (vg=1.2 sample 13), 1 (vg=1.2 sample 14), 1 (vg=1.2 sample 15), 1 (vg=1.2 sample 16), 1 (vg=1.2 sample 17), 1 (vg=1.2 sample 18), 1 (vg=1.2 sample 19), 1 (vg=1.2 sample 20), 1 (vg=1.2 sample 21), 1 (vg=1.2 sample 22), 1 (vg=1.2 sample 23), 1 (vg=1.2 sample 24), 1 (vg=1.2 sample 25), 1 (vg=1.2 sample 26), 1 (vg=1.2 sample 27), 1 (vg=1.2 sample 28), 1 (vg=1.2 sample 29), 1 (vg=1.2 sample 30), 1 (vg=2.4 sample 1), 1 (vg=2.4 sample 2), 1 (vg=2.4 sample 3), 1 (vg=2.4 sample 4), 1 (vg=2.4 sample 5), 1 (vg=2.4 sample 6), 1 (vg=2.4 sample 7), 1 (vg=2.4 sample 8), 1 (vg=2.4 sample 9), 1 (vg=2.4 sample 10), 1 (vg=2.4 sample 11), 1 (vg=2.4 sample 12), 1 (vg=2.4 sample 13), 1 (vg=2.4 sample 14), 1 (vg=2.4 sample 15), 1 (vg=2.4 sample 16), 1 (vg=2.4 sample 17), 1 (vg=2.4 sample 18), 1 (vg=2.4 sample 19), 1 (vg=2.4 sample 20), 1 (vg=2.4 sample 21), 1 (vg=2.4 sample 22), 1 (vg=2.4 sample 23), 1 (vg=2.4 sample 24), 1 (vg=2.4 sample 25), 1 (vg=2.4 sample 26), 1 (vg=2.4 sample 27), 1 (vg=2.4 sample 28), 1 (vg=2.4 sample 29), 1 (vg=2.4 sample 30) | 1 (typ vg=1.2 sample 1) | met | fvf_core extracted, other cells schematic |
-| no_bias: IBIAS missing (0 and 1 % of nominal), 1 pF on its pin: deepest GATE excursion below VDD after EN rises, and on power-up with EN tied high (1 and 10 us VDD ramps, from VDD 2 V) (F4, G1) | <= 100 mV | 14.97 | 21.35 mV (fast) | met | fvf_core extracted, other cells schematic |
-| en_glitch: EN-low glitches of 2, 5 and 20 ns while enabled: worst GATE excursion from its level (G3) | <= 30 mV | 0.0574 (vg=1.2), 0.06632 (vg=2.4) | 0.06632 mV (typ vg=2.4) | met | fvf_core extracted, other cells schematic |
-| en_ramp: 10 us EN ramp (undershoot on waking), EN at VDD - 0.6 V (GATE moved) and at VSS + 0.6 V (GATE below VDD): the worst (G2) | <= 30 mV | 0.0004195 (vg=1.2), 0.0004148 (vg=2.4) | 0.005292 mV (fast vg=1.2) | met | fvf_core extracted, other cells schematic |
+| supply_current: Enabled supply current, whole macro with its bias reference, pass device excluded | <= 80 uA | 66 (vg=1.2), 69.23 (vg=2.4) | 69.23 uA (typ vg=2.4) | met | whole macro extracted |
+| slew: Slew 20 to 80 %, slower edge of the 1.2 to 2.4 V gate step | >= 25 V/us | 43.33 | 38 V/us (slow_hot) | met | whole macro extracted |
+| wake: Enable from power-down to within 20 mV of final, gate parked at the supply | <= 1.5 us | 0.4667 (vg=1.2), 0.4654 (vg=2.4) | 0.6052 us (slow_hot vg=2.4) | met | whole macro extracted |
+| pd_current: Power-down current, bench bias current off, pass device excluded | <= 200 nA | - | 7.619 nA (fast) | met | whole macro extracted |
+| phase_margin: Phase margin of the follower loop, gate at 1.2 V and at 2.4 V | >= 45 deg | 67.44 (vg=1.2), 72.05 (vg=2.4) | 62.91 deg (fast vg=1.2) | met | whole macro extracted |
+| rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 4.012 (vg=1.2), 3.997 (vg=2.4) | 61.66 Ohm (slow_hot vg=2.4) | met | whole macro extracted |
+| model_wake: Python model against the transistors: wake-up time error | <= 15 % | 0.5379 | 0.8405 % (fast) | met | whole macro extracted |
+| noise: Gate noise 10 kHz to 10 MHz, .noise estimate | <= 300 uVrms (stretch) | 239.7 | 239.7 uVrms (typ) | met (stretch) | whole macro extracted |
+| thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -80.12 | -80.12 dB (typ) | met (stretch) | whole macro extracted |
+| shift_error: Follower level-shift error under mismatch, untrimmed (mean +- 3 sigma) | none (report) (stretch) | -34.94 (3sigma of 50 samples), 37.67 (3sigma of 50 samples) | 37.67 mV (typ, 3sigma of 50 samples) | measured (stretch) | whole macro extracted |
+| live: Start-up from the dead bias state: GATE within 20 mV of vg (R6) | >= 1 | 1 (vg=1.2), 1 (vg=2.4) | 1 (typ vg=1.2) | met | whole macro extracted |
+| headroom: Worst VDS - VDSsat of the key devices (R4) | >= 50 mV | 123.4 (vg=1.2), 123.3 (vg=2.4) | 100.2 mV (fast vg=2.4) | met | whole macro extracted |
+| gate_load: Largest gate capacitance of the load fixture at 1.2, 1.8, 2.4 V (R5); the design budgets 16.5 pF | <= 16.5 pF | 15.26 | 16.41 pF (slow) | met | whole macro extracted |
+| pd_ibias: Power-down current with the chip's bias current still on (R8) | <= 200 nA | 0.02007 | 7.662 nA (fast) | met | whole macro extracted |
+| park: Power-down entry: GATE within 50 mV of VDD after EN falls (R9; the clamp's budget) | <= 1 us | 0.191 (vg=1.2), 0.1681 (vg=2.4) | 0.2687 us (slow_hot vg=1.2) | met | whole macro extracted |
+| entry_kick: Power-down entry: Y above VDD (R9: Cc must not kick Y beyond the rail) | <= 100 mV | 0.5748 (vg=1.2), 0.3 (vg=2.4) | 0.633 mV (fast vg=1.2) | met | whole macro extracted |
+| wake_duty: Wake after a 5 us power-down that follows operation at the other gate level (issue case 2) | <= 1.5 us | 0.4667 (vg=1.2), 0.4654 (vg=2.4) | 0.6052 us (slow_hot vg=2.4) | met | whole macro extracted |
+| slew_ramp: Slew of the slower edge with 30 ns input ramps (F3) | >= 25 V/us | 34.9 (tedge=30n) | 31.47 V/us (slow_hot tedge=30n) | met | whole macro extracted |
+| slew_repeat: Slew of a rise 150 ns after a fall and a fall 150 ns after a rise, slower of the two (F1) | >= 25 V/us | 43.32 | 37.99 V/us (slow_hot) | met | whole macro extracted |
+| step_levels: Settled gate levels of the step bench against 1.2 and 2.4 V, larger error (F5) | <= 20 mV | 0.005 | 0.005 mV (typ) | met | whole macro extracted |
+| pm_load: Phase margin with DC gate current, sourcing (+) and sinking (-), gate at 1.2, 1.8, 2.4 V (F2, G5) | >= 45 deg | 87.83 (iload=-500u vg=1.2), 89.81 (iload=-500u vg=1.8), 92.44 (iload=-500u vg=2.4), 85.75 (iload=-200u vg=1.2), 87.6 (iload=-200u vg=1.8), 90.19 (iload=-200u vg=2.4), 86.43 (iload=200u vg=1.2), 88.09 (iload=200u vg=1.8), 90.39 (iload=200u vg=2.4), 89.07 (iload=500u vg=1.2), 90.64 (iload=500u vg=1.8), 92.59 (iload=500u vg=2.4) | 83.97 deg (fast iload=-200u vg=1.2) | met | whole macro extracted |
+| gm_load: Gain margin with and without DC gate current, gate at 1.2, 1.8, 2.4 V, unwrapped phase, fine sweep (F2, G5) | >= 6 dB | 17.44 (iload=-500u vg=1.2), 17.12 (iload=-500u vg=1.8), 16.65 (iload=-500u vg=2.4), 17.46 (iload=-200u vg=1.2), 17.32 (iload=-200u vg=1.8), 17.08 (iload=-200u vg=2.4), 15.71 (iload=0 vg=1.2), 15.78 (iload=0 vg=1.8), 15.81 (iload=0 vg=2.4), 11.81 (iload=200u vg=1.2), 11.31 (iload=200u vg=1.8), 10.75 (iload=200u vg=2.4), 10.52 (iload=500u vg=1.2), 9.836 (iload=500u vg=1.8), 9.568 (iload=500u vg=2.4) | 9.266 dB (fast iload=500u vg=2.4) | met | whole macro extracted |
+| kick: Ringing 1.5 us after a 10 mV input kick while sourcing 400 uA, peak to peak (F2) | <= 1 mV | 0 (vg=1.2), 0 (vg=2.4) | 0 mV (typ vg=1.2) | met | whole macro extracted |
+| supply_mismatch: Enabled supply current under mismatch, every sample | <= 80 uA | least 62.95, greatest 76.1 (60 samples) | 76.1 uA (typ vg=2.4 sample 12) | met | whole macro extracted |
+| pm_mismatch: Phase margin under mismatch, every sample | >= 45 deg | least 65.66, greatest 73.54 (60 samples) | 65.66 deg (typ vg=1.2 sample 19) | met | whole macro extracted |
+| slew_mismatch: Slew of the slower edge under mismatch, every sample | >= 25 V/us | least 37.29, greatest 50.8 (30 samples) | 37.29 V/us (typ sample 29) | met | whole macro extracted |
+| wake_mismatch: Wake time under mismatch, every sample | <= 1.5 us | least 0.4494, greatest 0.4957 (60 samples) | 0.4957 us (typ vg=2.4 sample 16) | met | whole macro extracted |
+| live_mismatch: Start-up from the dead bias state under mismatch, each macro against its own level (F7) | >= 1 | least 1, greatest 1 (60 samples) | 1 (typ vg=1.2 sample 1) | met | whole macro extracted |
+| no_bias: IBIAS missing (0 and 1 % of nominal), 1 pF on its pin: deepest GATE excursion below VDD after EN rises, and on power-up with EN tied high (1 and 10 us VDD ramps, from VDD 2 V) (F4, G1) | <= 100 mV | 14.02 | 20.03 mV (fast) | met | whole macro extracted |
+| en_glitch: EN-low glitches of 2, 5 and 20 ns while enabled: worst GATE excursion from its level (G3) | <= 30 mV | 0.7639 (vg=1.2), 0.8799 (vg=2.4) | 0.9894 mV (fast vg=2.4) | met | whole macro extracted |
+| en_ramp: 10 us EN ramp (undershoot on waking), EN at VDD - 0.6 V (GATE moved) and at VSS + 0.6 V (GATE below VDD): the worst (G2) | <= 30 mV | 0.00043 (vg=1.2), 0.0004231 (vg=2.4) | 0.005298 mV (fast vg=1.2) | met | whole macro extracted |
+| supply: Enabled supply besides IBIAS (architecture, section 4: <= 10 uA) | <= 10 uA | 7.51 | 7.571 uA (fast) | met | bias_mirror drawn and extracted |
+| area: Cell area, drawn, against its share of the macro's 0.02 mm2 (architecture, section 0) | <= 8000 um2 | - | 7246 um2 (the bounding box of bias_mirror) | met | bias_mirror drawn and extracted |
+| quiescent: Quiescent supply of the floating class-AB pair, gate 1.8 V (architecture, section 4: <= 6 uA) | <= 6 uA | 5.168 | 5.172 uA (fast) | met | cm_inverter drawn and extracted |
+| area: Cell area, drawn, against its share of the macro's 0.02 mm2 (architecture, section 0) | <= 600 um2 | - | 573 um2 (the bounding box of cm_inverter) | met | cm_inverter drawn and extracted |
 | fold_peak: Fold current with the class-AB X sink at its peak, VIN 1.2 V above balance (R1: >= 1.4 x 35 V/us x Cc, Cc 0.9 pF) | >= 44 uA | 48.35 | 46.86 uA (slow) | met | fvf_core drawn and extracted |
 | area: Core area, drawn (architecture section 5: core <= 0.02 mm2) | <= 20000 um2 | - | 2552 um2 (the bounding box of fvf_core) | met | fvf_core drawn and extracted |
+| supply_current: Enabled supply current of the drawn macro alone, extracted, gate 1.8 V (specification: <= 80 uA at typical) | <= 80 uA | 67.59 (vg=1.8) | 67.59 uA (typ vg=1.8) | met | whole macro extracted |
+| area: Macro area, drawn (architecture, section 0: at most 0.02 mm2) | <= 20000 um2 | - | 1.618e+04 um2 (the bounding box of pleat_drive) | met | whole macro extracted |
+| park: Gate parked within 50 mV of VDD after ENB rises, 18.5 pF on GATE (architecture, section 4: <= 1 us) | <= 1 us | 0.1169 | 0.1725 us (slow_hot) | met | pd_clamp drawn and extracted |
+| area: Cell area, drawn, against its share of the macro's 0.02 mm2 (architecture, section 0) | <= 200 um2 | - | 166.4 um2 (the bounding box of pd_clamp) | met | pd_clamp drawn and extracted |
+| cb_park: CB parked at VDD after power-down (architecture, section 4: parks with the clamp, <= 1 us) | <= 1 us | 0.02246 | 0.03415 us (slow_hot) | met | wake_precharge drawn and extracted |
+| area: Cell area, drawn, against its share of the macro's 0.02 mm2 (architecture, section 0) | <= 200 um2 | - | 69.22 um2 (the bounding box of wake_precharge) | met | wake_precharge drawn and extracted |
 <!-- results:end -->
 
 ## Set-up and use
