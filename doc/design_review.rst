@@ -444,7 +444,8 @@ whole macro's extraction) also reports the following.
 - The main sign-off's faults check passes: no_classab_sink and cc_oversized fail the slew row,
   precharge_on_enb fails the rout row.
 - Every configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the CI
-  run took 139 CPU-minutes (user and sys), under the 200 it is kept within.
+  run took 137 CPU-minutes (user and sys; `.ci/run` on a clean clone of commit 53f5015), under
+  the 200 it is kept within.
 - Known weak points with no row, recorded in Design failures: a 50 ns EN-low pulse at fast wakes
   with 192 mV of undershoot (item 48); losing the reference while enabled dips the gate by 236 to
   376 mV before it parks (item 49); the model's THD reads 6 to 9 dB high (item 60); the sinking

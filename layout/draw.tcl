@@ -205,6 +205,22 @@ proc tie {kind x y1 y2} {
     rect via1  [expr {$x - 0.1}]   [expr {$ya + 0.1}]   [expr {$x + 0.1}]   [expr {$yb - 0.1}]
 }
 
+# tie row along a rail: diffusion, contacts, m1, via1, m2 centred at y, via2 up to the rail
+proc tie_row {kind x1 x2 y} {
+    global tie_w
+    set diff [expr {$kind eq "ptap" ? "hvpsd" : "hvnsd"}]
+    set cont [expr {$kind eq "ptap" ? "hvpsc" : "hvnsc"}]
+    set h [expr {$tie_w / 2.0}]
+    rect $diff $x1                  [expr {$y - $h}]    $x2                  [expr {$y + $h}]
+    rect $cont [expr {$x1 + 0.1}]   [expr {$y - 0.08}]  [expr {$x2 - 0.1}]   [expr {$y + 0.08}]
+    rect m1    [expr {$x1 + 0.05}]  [expr {$y - 0.15}]  [expr {$x2 - 0.05}]  [expr {$y + 0.15}]
+    rect via1  [expr {$x1 + 0.1}]   [expr {$y - 0.1}]   [expr {$x2 - 0.1}]   [expr {$y + 0.1}]
+    rect m2    [expr {$x1 + 0.05}]  [expr {$y - 0.15}]  [expr {$x2 - 0.05}]  [expr {$y + 0.15}]
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.4} {set x [expr {$x + 1.0}]} {
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
 # port label on metal, in the top cell
 proc pin {net layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]

@@ -29,22 +29,6 @@ set cb_over      0.3     ;# CB link over MSP
 
 # ---- procedures of this cell --------------------------------------------------------
 
-# tie row along a rail: diffusion, contacts, m1, via1, m2 centred at y, via2 up to the rail
-proc tie_row {kind x1 x2 y} {
-    global tie_w
-    set diff [expr {$kind eq "ptap" ? "hvpsd" : "hvnsd"}]
-    set cont [expr {$kind eq "ptap" ? "hvpsc" : "hvnsc"}]
-    set h [expr {$tie_w / 2.0}]
-    rect $diff $x1                  [expr {$y - $h}]    $x2                  [expr {$y + $h}]
-    rect $cont [expr {$x1 + 0.1}]   [expr {$y - 0.08}]  [expr {$x2 - 0.1}]   [expr {$y + 0.08}]
-    rect m1    [expr {$x1 + 0.05}]  [expr {$y - 0.15}]  [expr {$x2 - 0.05}]  [expr {$y + 0.15}]
-    rect via1  [expr {$x1 + 0.1}]   [expr {$y - 0.1}]   [expr {$x2 - 0.1}]   [expr {$y + 0.1}]
-    rect m2    [expr {$x1 + 0.05}]  [expr {$y - 0.15}]  [expr {$x2 - 0.05}]  [expr {$y + 0.15}]
-    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.4} {set x [expr {$x + 1.0}]} {
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
 # a Metal3 port pad centred at (x, y), via2 onto the m2 below; the label sits off the cut,
 # or Magic moves it onto the via
 proc port_pad {net x y} {

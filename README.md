@@ -15,7 +15,7 @@ pass DRC and LVS in their own sign-offs. Every bench simulates one flat extracti
 macro, the straps between its cells included, and the results table below gives each row at every
 corner on it. The mismatch rows are run over 30 samples. In the CI run of this commit every
 configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the whole run took
-139 CPU-minutes (user and sys). The enable input (a Schmitt trigger and a glitch filter) and
+137 CPU-minutes (user and sys; `.ci/run` on a clean clone of commit 53f5015). The enable input (a Schmitt trigger and a glitch filter) and
 the bias fail-safe (with a replica of the IBIAS pin's charge) hold against the review's cases G1 to G3
 at every corner. The Python model agrees with the transistors on wake-up time at every corner
 (model_wake), and the datasheet is `doc/datasheet.md` (`make datasheet`); `signoff/pending` is
