@@ -13,10 +13,10 @@ architecture, with the changes listed in the design review table (Design review,
 `layout/pleat_drive.tcl` assembles them into the hard macro with its LEF; each cell and the macro
 pass DRC and LVS in their own sign-offs. Every bench simulates one flat extraction of the whole
 macro, the straps between its cells included, and the results table below gives each row at every
-corner on it. The mismatch rows are run over 30 samples. In the CI run of this commit every
-configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the whole run took
-137 CPU-minutes (user and sys; `.ci/run` on a clean clone of commit 53f5015). The enable input (a Schmitt trigger and a glitch filter) and
-the bias fail-safe (with a replica of the IBIAS pin's charge) hold against the review's cases G1 to G3
+corner on it. The mismatch rows are run over 30 samples. In `.ci/run` on a clean clone of commit
+53f5015 every configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the
+whole run took 137 CPU-minutes (user and sys). The enable input (a Schmitt trigger and a glitch
+filter) and the bias fail-safe (with a replica of the IBIAS pin's charge) hold against the review's cases G1 to G3
 at every corner. The Python model agrees with the transistors on wake-up time at every corner
 (model_wake), and the datasheet is `doc/datasheet.md` (`make datasheet`); `signoff/pending` is
 empty. Each sign-off's last line is its verdict, and only SIGNOFF PASS is signed off.
