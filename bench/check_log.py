@@ -12,6 +12,7 @@ BAD = {
     "Transient op finished": "the operating point fell back to a transient one",
     "timestep too small": "the transient stopped: timestep too small",
     "simulation(s) aborted": "a simulation was aborted",
+    "operating point off the level": "the operating point is off the gate's level",
 }
 
 

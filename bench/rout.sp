@@ -5,9 +5,9 @@
 .include bench/load.spice
 .include bench/servo.spice
 
-* Solver: the default one with a smaller gmin and a shunt on every node; KLU, which the
-* sign-off sets for the other decks, fell back to transient operating points here.
-.options sparse gmin=1e-15 rshunt=1e15
+* Solver: ngspice's default one, as a chip team simulates the macro
+* (the sign-off sets KLU for the other decks).
+.options sparse
 
 * frz  0: the servo finds VIN at zero load
 *      1: VIN frozen at vfix, servo out
@@ -27,10 +27,14 @@ iforce 0      gate   dc 0
 
 * input through 1 kOhm, from the servo or frozen
 xsv    vsv    gate   pleat_servo vg={vg}
-.nodeset v(xsv.nsv)={vg-1.0}
+.nodeset v(xsv.nsv)={vg-pleat_vshift} v(vin)={vg-pleat_vshift}
++        v(gate)={vg} v(fb)={vg}
 +        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
 bvin   vs     0      v = {frz} > 0.5 ? {vfix} : v(vsv)
 rin    vs     vin    1k
+
+* level check
+vref   vgref  0      {vg}
 
 .control
 set num_threads=1
@@ -39,6 +43,7 @@ set num_threads=1
 op
 let vin0 = v(vs)
 let g00  = v(gate)
+let level_err_mv = 1e3*(v(gate) - v(vgref))
 alterparam frz=1
 alterparam vfix=$&vin0
 reset
@@ -52,9 +57,18 @@ let rout_src_ohm  = abs(g0 - gsrc)/200u
 let rout_snk_ohm  = abs(gsnk - g0)/200u
 let rout_ohm      = max(rout_src_ohm, rout_snk_ohm)
 let frozen_err_mv = 1e3*(g0 - op1.g00)
-echo "rout_src_ohm = $&rout_src_ohm"
-echo "rout_snk_ohm = $&rout_snk_ohm"
-echo "rout_ohm = $&rout_ohm"
+let sweep_err_mv  = 1e3*(g0 - v(vgref)[20])
+echo "level_err_mv = $&op1.level_err_mv"
 echo "frozen_err_mv = $&frozen_err_mv"
+
+* The resistance counts only at the level: a run whose operating
+* point lands elsewhere is void (bench/check_log.py).
+if abs(op1.level_err_mv) gt 1 or abs(sweep_err_mv) gt 1
+  echo "rout: operating point off the level ($&op1.level_err_mv mV, sweep $&sweep_err_mv mV)"
+else
+  echo "rout_src_ohm = $&rout_src_ohm"
+  echo "rout_snk_ohm = $&rout_snk_ohm"
+  echo "rout_ohm = $&rout_ohm"
+end
 .endc
 .end

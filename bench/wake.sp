@@ -5,6 +5,9 @@
 .include bench/load.spice
 .include bench/servo.spice
 
+* cpin  capacitance on each IBIAS pin (the chip's reference line)
+.param cpin=0
+
 * A  enabled at vg, EN low 2 to 22 us (start state printed)
 * B  duty-cycled: enabled at 3.6 V - vg until 17 us, EN low 5 us,
 *    VIN moved to A's 0.1 us into the power-down
@@ -20,6 +23,7 @@ xenb   enbs   enb    vdd  0  pleat_en
 xa     vdd    0      ena  iba  vina  gatea  fba  pleat_drive
 xlda   gatea  fba    vdd  0  pleat_load
 xiba   iba    0      pleat_ibias
+ciba   iba    0      {cpin}
 xsva   vsva   gatea  pleat_servo vg={vg}
 rina   vsva   vina   1k
 .nodeset v(xsva.nsv)={vg-1.0} v(xa.xcore.w)=0.1 v(xa.xcore.x)=0.37
@@ -31,6 +35,7 @@ rinb   vsvb   vinb   1k
 xb     vdd    0      enb  ibb  vinb  gateb  fbb  pleat_drive
 xldb   gateb  fbb    vdd  0  pleat_load
 xibb   ibb    0      pleat_ibias
+cibb   ibb    0      {cpin}
 .nodeset v(xsvb.nsv)={2.6-vg} v(xb.xcore.w)=0.1 v(xb.xcore.x)=0.37
 
 .save v(vdd) v(ena) v(gatea) v(gateb) v(xa.cb) v(xa.y) v(xa.zdrv) v(xa.xcore.x) v(vina) v(vinb)

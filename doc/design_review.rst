@@ -8,8 +8,9 @@ pleat-drive design review table
 This table holds every finding of the design reviews of pleat-drive: R1 to R11 (review of the
 plan), the cases 1 and 2 of the second review of the plan, F1 to F7 (review of the first cut) and
 G1 to G5 (review of this redesign, made by a reviewer who had no part in it, by reading and short
-single-corner runs), P1 to P5 (review of plan revision 4), and S1 to S4 and N1 to N5 (round 3:
-sensitivities found by a reviewer, and a new user's run of the README's targets). Each row gives
+single-corner runs), P1 to P5 (review of plan revision 4), S1 to S4 and N1 to N5 (round 3:
+sensitivities found by a reviewer, and a new user's run of the README's targets), and D1 (a
+reading of the datasheet). Each row gives
 the failing case that the finding named, its severity, the fix or the reason for none, the test or
 run that would show it failing, and that test's latest result.
 
@@ -20,7 +21,7 @@ fail; medium where a project row or a design margin did; low where a bench or a 
 drawn (`make test` at commit b3a808f: `signoff run signoff/pleat_drive.toml` at the four corners
 with fvf_core extracted and the other four cells from their schematics); each row's test is
 unchanged, and the same rows run on the whole macro's extraction are in the README's results
-table, from the CI run of this commit. Rows P1 to N5 give this commit's results. Single-bench
+table, from the CI run of this commit. Rows P1 to D1 give this commit's results. Single-bench
 figures name their command; `make crossings` figures come from `doc/crossings.md`.
 
 2 Findings
@@ -221,8 +222,10 @@ The table below lists the findings in the order the reviews made them.
      - an EN input stage in bias_mirror: a Schmitt trigger (0.67 and 0.33 VDD), a one-sided
        400 kOhm x 0.15 pF filter, a ratioed inverter; all of bias_mirror, the parks MPU0 and MPU1
        included, runs from the filtered enable ENI (items 40 and 46)
-     - en_ramp (`en_ramp`: 10 us EN ramp, EN at VDD - 0.6 V and at VSS + 0.6 V)
-     - en_ramp at most 0.0053 mV (fast) against 30 mV
+     - en_ramp (`en_ramp`: 10 us EN ramp, EN at VDD - 0.6 V and at VSS + 0.6 V, no capacitance
+       on IBIAS)
+     - en_ramp at most 0.0053 mV (fast) against 30 mV, with no capacitance on IBIAS; capacitance
+       there makes the gate undershoot on waking (D1)
    * - G3
      - a short EN glitch low disturbs the gate by hundreds of mV
      - slow, ~5 ns low, vg 1.2 V: gate 1.54 V peak, 0.95 V minimum
@@ -372,6 +375,13 @@ The table below lists the findings in the order the reviews made them.
        other plots: next issue
      - `make layout-png`; next issue
      - the macro's picture has both; the other plots not changed yet
+   * - D1
+     - IBIAS pin capacitance unstated; rout taken off the level
+     - 1 pF: wake 0.80 us, undershoot 92.5 mV; rout 61.66 Ohm
+     - medium
+     - 1 pF limit stated; servo bounded; off-level rout runs void
+     - wake_ibias_cap, rout
+     - wake_ibias_cap 0.798 us; rout 20.18 Ohm
 
 3 Changes to the plan
 =====================
@@ -448,5 +458,6 @@ whole macro's extraction) also reports the following.
   the 200 it is kept within.
 - Known weak points with no row, recorded in Design failures: a 50 ns EN-low pulse at fast wakes
   with 192 mV of undershoot (item 48); losing the reference while enabled dips the gate by 236 to
-  376 mV before it parks (item 49); the model's THD reads 6 to 9 dB high (item 60); the sinking
-  output resistance at slow_hot depends on the simulator's gmin (item 80).
+  376 mV before it parks (item 49); the model's THD reads 6 to 9 dB high (item 60); with
+  capacitance on the IBIAS pin the gate undershoots its level on waking (item 83; row
+  wake_ibias_cap_undershoot, no limit).

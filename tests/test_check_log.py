@@ -39,6 +39,13 @@ def test_stopped_transient_fails():
     assert "timestep too small" in r.stderr
 
 
+def test_operating_point_off_the_level_fails():
+    r = run([str(CASES / "log_off_level.log")])
+    assert r.returncode == 1
+    assert "off the gate's level" in r.stderr
+    assert "op_ok" not in r.stdout
+
+
 def test_empty_log_fails():
     r = run([str(CASES / "log_empty.log")])
     assert r.returncode == 2

@@ -454,6 +454,8 @@ def write(main, core, blocks, port):
         "bench, no reset test and no OpenROAD flow.\n")
 
     # 2
+    wake_cap, _ = row_worst(main, "wake_ibias_cap")
+    dip_cap, _ = row_worst(main, "wake_ibias_cap_undershoot")
     add("## 2 Pins\n")
     add("The macro's ports are those of the top netlist `netlist/pleat_drive.spice` "
         "(`.subckt pleat_drive VDD VSS EN IBIAS VIN GATE FB`).\n")
@@ -461,8 +463,11 @@ def write(main, core, blocks, port):
         ["VDD, VSS", "supply", "3.0 to 3.6 V", "one rail; sg13_hv devices only"],
         ["EN", "digital input", "0 or VDD", "high: enabled; low: power-down, GATE parked at VDD. "
          "A Schmitt input with a one-sided glitch filter"],
-        ["IBIAS", "bias input", "5 uA", "the chip's reference current, drawn out of the pin "
-         "by an NMOS mirror output; the pin path opens in power-down"],
+        ["IBIAS", "bias input", "5 uA; at most 1 pF on the pin",
+         "the chip's reference current, drawn out of the pin by an NMOS mirror output; the pin "
+         "path opens in power-down. Capacitance on the pin delays the bias lines at wake and "
+         "makes the gate undershoot its level on waking: with 1 pF, by "
+         f"{number(dip_cap[0])} mV at worst ({dip_cap[1]}, row wake_ibias_cap_undershoot)"],
         ["VIN", "analog input", f"{1.2 - vshift:.2f} to {2.4 - vshift:.2f} V",
          f"follower input: V(GATE) = V(VIN) + {vshift:.3f} V (nominal level shift, typ, "
          "gate 1.8 V)"],
@@ -480,10 +485,16 @@ def write(main, core, blocks, port):
         ["supply VDD", "3.0", "3.3", "3.6", "V"],
         ["junction temperature", "-40", "27", "125", "C"],
         ["bias current drawn at IBIAS", "", "5", "", "uA"],
+        ["capacitance on IBIAS (the reference's line)", "", "0",
+         f"1 (wake {number(wake_cap[0])} us at worst, {wake_cap[1]}, row wake_ibias_cap)", "pF"],
         ["gate level", "1.2", "", "2.4", "V"],
         ["gate capacitance (pass device and pad)", "", "15.0",
          f"16.5 (largest measured {number(cgate[0])}, {cgate[1]})", "pF"],
     ]) + "\n")
+    add("The wake row holds with 1 pF on the IBIAS pin: row wake_ibias_cap runs the wake bench "
+        f"with 1 pF on the pin at the four corners and both gate levels ({main_cmd}), at most "
+        f"{number(wake_cap[0])} us ({wake_cap[1]}) against 1.5 us. A larger capacitance is not "
+        "characterised.\n")
     add("Every characteristic is checked at the four corners below (specification, section 11).\n")
     add(table(["corner", "MOS", "passives", "VDD (V)", "temperature (C)"],
               [[name, mos, res, vdd, temp] for name, (mos, res, _, temp, vdd) in CORNERS.items()])
@@ -496,7 +507,8 @@ def write(main, core, blocks, port):
         f"mismatch rows over 30 samples and the level-shift error over 50 samples at typ. Its "
         f"benches simulate {main.basis}. The column 'kind' marks the specification's binding "
         f"rows, its stretch and report rows, and the project's rows; the margin is the distance "
-        f"of the worst value from the limit. Per-corner and per-sample values are in "
+        f"of the worst value from the limit. Every figure is taken with no capacitance on the "
+        f"IBIAS pin unless its row names one. Per-corner and per-sample values are in "
         f"`{runs}/values.csv`.\n")
     head = ["parameter (row)", "limit", "typ", "worst (where)", "margin", "unit", "kind"]
     add(table(head, characteristic_lines(main)) + "\n")
@@ -525,7 +537,7 @@ def write(main, core, blocks, port):
     add("![Figure 5.1: gate step, both edges, every corner](img/step.png)\n")
     wake_found, _ = row_worst(main, "wake")
     add(f"Figure 5.2 shows the wake from power-down with the gate parked at VDD, at gate levels "
-        f"1.2 and 2.4 V and every corner (bench `wake`, macro A, "
+        f"1.2 and 2.4 V and every corner, with no capacitance on IBIAS (bench `wake`, macro A, "
         f"`{waves}/wake/CORNER_vg_VG/wake_wave.txt`). The wake to within 20 mV takes "
         f"{number(wake_found[0])} us at worst ({wake_found[1]}).\n")
     add("![Figure 5.2: wake from power-down](img/wake.png)\n")

@@ -55,7 +55,9 @@ The table below is written by `python3 tools/results_table.py` from the spec tab
 (`spec/table.md` and `spec/values.csv` under `build/signoff/`) of the CI run `make test`, which runs
 every configuration in `signoff/`: the main one, `signoff run signoff/pleat_drive.toml`, at all four
 corners (typ, slow, slow_hot, fast), both gate levels where a row sets them, mismatch rows over 30
-samples and shift_error over 50 samples at typ; then each drawn block's own rows. The last column
+samples and shift_error over 50 samples at typ; then each drawn block's own rows. Every row is
+taken with no capacitance on the IBIAS pin unless it names one: the macro allows at most 1 pF
+there, which wake_ibias_cap checks (the datasheet, section 3). The last column
 says which netlists the row's benches simulated: in the main configuration, the flat extraction of
 the whole macro, the straps between its cells included. A mismatch row gives the least and greatest
 of its samples at typ. Rerun the sign-offs and the script to refresh it.

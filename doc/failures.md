@@ -460,12 +460,38 @@ where the assembly is named.
     0.6 um and raised the supply (a narrower replica at the same current mirrors more into MN1).
     Fix: MN1R 0.7 um, so that MN1 rests lower: 62.9 to 76.1 uA over the 60 runs
     (`signoff sim signoff/pleat_drive.toml supply --corner typ`).
-80. **Open: the sinking output resistance depends on the solver's gmin at slow_hot** (rout, vg
+80. **The sinking output resistance depends on the solver's gmin at slow_hot** (rout, vg
     2.4 V, 200 uA sunk: 7.3 Ohm with KLU and ngspice's default gmin of 1e-12 S, 61.7 Ohm with
     gmin 1e-15 S and a 1e15 Ohm shunt on every node). A node in the sinking path is held by
     conductances of that size at 125 C. The rout deck keeps the setting that gives the larger
-    figure, which meets the row (100 Ohm); the node is not yet found.
+    figure, which meets the row (100 Ohm); the node is not yet found. (Cause found later: a
+    false operating point, item 82.)
 81. **A slow EN ramp stopped the transient on KLU** (CI run, en_ramp at typ, vg 1.2 V: "timestep
     too small" at 27.05 us, as the enable's input stage switched). Fix: the en_ramp deck sets the
     default solver with gmin 1e-15 S and the node shunt, as rout, pdentry and no_bias do; the
     eight runs then give 0.0004 to 0.0053 mV against 30.
+
+## The datasheet's IBIAS pin and rout figure (issue: datasheet and README)
+
+82. **rout printed 61.66 Ohm at slow_hot, gate 2.4 V, from a false operating point** (the
+    datasheet's and README's worst rout). Cause: the level servo's output was unbounded, so the
+    DC equations have roots far from the level; with gmin 1e-15 S and the node shunt, gmin
+    stepping failed and source stepping landed with the gate at 0.43 V (level error -1967 mV, on
+    that run's deck with the old servo and node sets), and the deck compared the gate only with
+    itself (frozen_err_mv). Item 80's gmin dependence was this root. Fix: the servo's VIN bounded
+    to -0.5 V to VDD + 0.5 V (`bench/servo.spice`, every bench); rout's operating point started at
+    vg and the nominal level shift; a rout run whose operating point, or the sweep's zero-load
+    point, lies more than 1 mV from vg prints "operating point off the level", which
+    `bench/check_log.py` voids; the deck on the default solver with its default gmin, since the
+    small gmin and the shunt served only that root. rout 7.25 Ohm at slow_hot, gate 2.4 V, and
+    20.18 Ohm at worst (fast, gate 1.2 V), the same to four digits with KLU
+    (`signoff sim signoff/pleat_drive.toml rout --corner typ,slow,slow_hot,fast`).
+83. **The IBIAS pin's capacitance was not stated, and the wake figures hold only without it.**
+    Every wake and en_ramp figure was taken with no capacitance on the pin. With 1 pF the wake
+    takes up to 0.798 us (slow_hot, gate 1.2 V) and the gate undershoots its level on waking by
+    up to 92.5 mV (slow, gate 1.2 V; 51.9 mV at 2.4 V), against about 0.0004 mV with none
+    (`signoff sim signoff/pleat_drive.toml wake --corner typ,slow,slow_hot,fast --at cpin=1p`).
+    The wake row holds and the specification sets no limit on the undershoot, so the circuit
+    stays. Fix: the wake bench takes a pin capacitance (`cpin`); rows wake_ibias_cap (limit
+    1.5 us) and wake_ibias_cap_undershoot (no limit) run it with 1 pF at every corner; the
+    datasheet allows at most 1 pF on the pin and says that its other figures have none.
