@@ -25,12 +25,14 @@ xld    gate   fb     vdd  0  pleat_load
 xib    ibias  0      pleat_ibias
 iforce 0      gate   dc 0
 
-* input through 1 kOhm, from the servo or frozen
+* input through 1 kOhm, from the servo or frozen; the servo's output
+* bounded to what a real driver reaches (unbounded, the DC equations
+* have roots far outside the rails)
 xsv    vsv    gate   pleat_servo vg={vg}
 .nodeset v(xsv.nsv)={vg-pleat_vshift} v(vin)={vg-pleat_vshift}
 +        v(gate)={vg} v(fb)={vg}
 +        v(xdut.xcore.w)=0.1 v(xdut.xcore.x)=0.37
-bvin   vs     0      v = {frz} > 0.5 ? {vfix} : v(vsv)
+bvin   vs     0      v = {frz} > 0.5 ? {vfix} : max(-0.5, min({vdd}+0.5, v(vsv)))
 rin    vs     vin    1k
 
 * level check

@@ -7,7 +7,5 @@
 bsv 0 nsv i = (time <= tfz) ? 1e-9*(vg - v(GATE)) : 0
 csv nsv 0 1n
 rsv nsv 0 1e15
-* VIN bounded to what a real driver reaches: unbounded, the DC
-* equations have roots far outside the rails.
-bvin VIN 0 v = max(-0.5, min({vdd}+0.5, v(nsv)))
+evin VIN 0 nsv 0 1
 .ends pleat_servo

@@ -451,8 +451,9 @@ whole macro's extraction) also reports the following.
   fvf_core (fold_peak 46.9 uA at worst, 2,552 um2) and the macro (16,175 um2 against 20,000, its
   LEF, its supply alone 67.6 uA at typ). The planted layout faults follower_well_on_vdd (core)
   and fb_on_gate_track (macro) are caught by LVS.
-- The main sign-off's faults check passes: no_classab_sink and cc_oversized fail the slew row,
-  precharge_on_enb fails the rout row.
+- The main sign-off's faults check passes: no_classab_sink and cc_oversized fail the slew row;
+  with precharge_on_enb the rout bench at typ finds the gate off its level and voids its runs
+  (Design failures, item 85).
 - Every configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the CI
   run took 137 CPU-minutes (user and sys; `.ci/run` on a clean clone of commit 53f5015), under
   the 200 it is kept within.

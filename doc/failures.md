@@ -478,12 +478,12 @@ where the assembly is named.
     DC equations have roots far from the level; with gmin 1e-15 S and the node shunt, gmin
     stepping failed and source stepping landed with the gate at 0.43 V (level error -1967 mV, on
     that run's deck with the old servo and node sets), and the deck compared the gate only with
-    itself (frozen_err_mv). Item 80's gmin dependence was this root. Fix: the servo's VIN bounded
-    to -0.5 V to VDD + 0.5 V (`bench/servo.spice`, every bench); rout's operating point started at
-    vg and the nominal level shift; a rout run whose operating point, or the sweep's zero-load
-    point, lies more than 1 mV from vg prints "operating point off the level", which
-    `bench/check_log.py` voids; the deck on the default solver with its default gmin, since the
-    small gmin and the shunt served only that root. rout 7.25 Ohm at slow_hot, gate 2.4 V, and
+    itself (frozen_err_mv). Item 80's gmin dependence was this root. Fix: the rout deck bounds the
+    servo's VIN to -0.5 V to VDD + 0.5 V (item 84: not in the shared servo) and starts its
+    operating point at vg and the nominal level shift; a rout run whose operating point, or the
+    sweep's zero-load point, lies more than 1 mV from vg prints "operating point off the level",
+    which `bench/check_log.py` voids; the deck on the default solver with its default gmin, since
+    the small gmin and the shunt served only that root. rout 7.25 Ohm at slow_hot, gate 2.4 V, and
     20.18 Ohm at worst (fast, gate 1.2 V), the same to four digits with KLU
     (`signoff sim signoff/pleat_drive.toml rout --corner typ,slow,slow_hot,fast`).
 83. **The IBIAS pin's capacitance was not stated, and the wake figures hold only without it.**
@@ -495,3 +495,17 @@ where the assembly is named.
     stays. Fix: the wake bench takes a pin capacitance (`cpin`); rows wake_ibias_cap (limit
     1.5 us) and wake_ibias_cap_undershoot (no limit) run it with 1 pF at every corner; the
     datasheet allows at most 1 pF on the pin and says that its other figures have none.
+84. **The bound in the shared servo broke other benches** (CI run of the first fix, clean clone:
+    the bound of item 82 in `bench/servo.spice`). The supply bench's operating point fell back to a
+    transient one at slow_hot, gate 1.2 V, and in 4 of 60 mismatch samples; en_ramp stopped
+    ("timestep too small") in 3 of 8 runs; the step bench's edges were not found in 2 of 30
+    mismatch samples. Cause: a clipped output has no slope outside its range, so gmin and source
+    stepping, which pass through that range, lose the servo's loop. Fix: the bound stays in the
+    rout deck alone, on its own input source.
+85. **The planted fault precharge_on_enb was no longer a catch of the rout row** (same CI run). On
+    the faulty macro the gate cannot be held at its level at typ and slow (1.12 to 2.35 V below
+    vg), so the rout bench now voids those runs, and the faults check counts a void run as no
+    catch; at slow_hot and fast the faulty macro's output resistance reads 6.7 to 14.1 kOhm. The
+    earlier catch at typ was a value taken with the gate off its level, unchecked. Fix: the fault (its patch
+    unchanged) is judged by its bench at typ, the rout row's `signoff sim` command, which fails
+    with "operating point off the level" on the faulty copy and passes on a clean one.
