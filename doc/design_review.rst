@@ -455,7 +455,7 @@ whole macro's extraction) also reports the following.
   with precharge_on_enb the rout bench at typ finds the gate off its level and voids its runs
   (Design failures, item 85).
 - Every configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the CI
-  run took 137 CPU-minutes (user and sys; `.ci/run` on a clean clone of commit 53f5015), under
+  run took 144 CPU-minutes (user and sys; `.ci/run` on a clean clone of commit 3a1c8cc), under
   the 200 it is kept within.
 - Known weak points with no row, recorded in Design failures: a 50 ns EN-low pulse at fast wakes
   with 192 mV of undershoot (item 48); losing the reference while enabled dips the gate by 236 to

@@ -14,8 +14,8 @@ architecture, with the changes listed in the design review table (Design review,
 pass DRC and LVS in their own sign-offs. Every bench simulates one flat extraction of the whole
 macro, the straps between its cells included, and the results table below gives each row at every
 corner on it. The mismatch rows are run over 30 samples. In `.ci/run` on a clean clone of commit
-53f5015 every configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the
-whole run took 137 CPU-minutes (user and sys). The enable input (a Schmitt trigger and a glitch
+3a1c8cc every configuration in `signoff/` ends SIGNOFF PASS, `signoff/pending` is empty, and the
+whole run took 144 CPU-minutes (user and sys). The enable input (a Schmitt trigger and a glitch
 filter) and the bias fail-safe (with a replica of the IBIAS pin's charge) hold against the review's cases G1 to G3
 at every corner. The Python model agrees with the transistors on wake-up time at every corner
 (model_wake), and the datasheet is `doc/datasheet.md` (`make datasheet`); `signoff/pending` is
@@ -70,7 +70,7 @@ of its samples at typ. Rerun the sign-offs and the script to refresh it.
 | wake: Enable from power-down to within 20 mV of final, gate parked at the supply | <= 1.5 us | 0.4667 (vg=1.2), 0.4654 (vg=2.4) | 0.6052 us (slow_hot vg=2.4) | met | whole macro extracted |
 | pd_current: Power-down current, bench bias current off, pass device excluded | <= 200 nA | - | 7.619 nA (fast) | met | whole macro extracted |
 | phase_margin: Phase margin of the follower loop, gate at 1.2 V and at 2.4 V | >= 45 deg | 67.44 (vg=1.2), 72.05 (vg=2.4) | 62.91 deg (fast vg=1.2) | met | whole macro extracted |
-| rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 4.012 (vg=1.2), 3.997 (vg=2.4) | 61.66 Ohm (slow_hot vg=2.4) | met | whole macro extracted |
+| rout: DC output resistance, larger of sourcing and sinking 200 uA | <= 100 Ohm | 4.012 (vg=1.2), 3.997 (vg=2.4) | 20.18 Ohm (fast vg=1.2) | met | whole macro extracted |
 | model_wake: Python model against the transistors: wake-up time error | <= 15 % | 0.5379 | 0.8405 % (fast) | met | whole macro extracted |
 | noise: Gate noise 10 kHz to 10 MHz, .noise estimate | <= 300 uVrms (stretch) | 239.7 | 239.7 uVrms (typ) | met (stretch) | whole macro extracted |
 | thd: THD of a 1 Vpp, 10 kHz gate swing | <= -40 dB (stretch) | -80.12 | -80.12 dB (typ) | met (stretch) | whole macro extracted |
@@ -95,7 +95,9 @@ of its samples at typ. Rerun the sign-offs and the script to refresh it.
 | live_mismatch: Start-up from the dead bias state under mismatch, each macro against its own level (F7) | >= 1 | least 1, greatest 1 (60 samples) | 1 (typ vg=1.2 sample 1) | met | whole macro extracted |
 | no_bias: IBIAS missing (0 and 1 % of nominal), 1 pF on its pin: deepest GATE excursion below VDD after EN rises, and on power-up with EN tied high (1 and 10 us VDD ramps, from VDD 2 V) (F4, G1) | <= 100 mV | 14.02 | 20.03 mV (fast) | met | whole macro extracted |
 | en_glitch: EN-low glitches of 2, 5 and 20 ns while enabled: worst GATE excursion from its level (G3) | <= 30 mV | 0.7639 (vg=1.2), 0.8799 (vg=2.4) | 0.9894 mV (fast vg=2.4) | met | whole macro extracted |
-| en_ramp: 10 us EN ramp (undershoot on waking), EN at VDD - 0.6 V (GATE moved) and at VSS + 0.6 V (GATE below VDD): the worst (G2) | <= 30 mV | 0.00043 (vg=1.2), 0.0004231 (vg=2.4) | 0.005298 mV (fast vg=1.2) | met | whole macro extracted |
+| en_ramp: 10 us EN ramp (undershoot on waking), EN at VDD - 0.6 V (GATE moved) and at VSS + 0.6 V (GATE below VDD), no capacitance on IBIAS: the worst (G2) | <= 30 mV | 0.00043 (vg=1.2), 0.0004231 (vg=2.4) | 0.005298 mV (fast vg=1.2) | met | whole macro extracted |
+| wake_ibias_cap: Enable from power-down to within 20 mV of final, 1 pF on the IBIAS pin | <= 1.5 us | 0.5999 (cpin=1p vg=1.2), 0.5995 (cpin=1p vg=2.4) | 0.7978 us (slow_hot cpin=1p vg=1.2) | met | whole macro extracted |
+| wake_ibias_cap_undershoot: Gate undershoot below its final level on waking, 1 pF on the IBIAS pin (no limit) | none (report) (stretch) | 0.0002148 (cpin=1p vg=1.2), 0.0004167 (cpin=1p vg=2.4) | 92.53 mV (slow cpin=1p vg=1.2) | measured (stretch) | whole macro extracted |
 | supply: Enabled supply besides IBIAS (architecture, section 4: <= 10 uA) | <= 10 uA | 7.51 | 7.571 uA (fast) | met | bias_mirror drawn and extracted |
 | area: Cell area, drawn, against its share of the macro's 0.02 mm2 (architecture, section 0) | <= 8000 um2 | - | 7246 um2 (the bounding box of bias_mirror) | met | bias_mirror drawn and extracted |
 | quiescent: Quiescent supply of the floating class-AB pair, gate 1.8 V (architecture, section 4: <= 6 uA) | <= 6 uA | 5.168 | 5.172 uA (fast) | met | cm_inverter drawn and extracted |

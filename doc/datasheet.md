@@ -44,7 +44,7 @@ The macro's ports are those of the top netlist `netlist/pleat_drive.spice` (`.su
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | one rail; sg13_hv devices only |
 | EN | digital input | 0 or VDD | high: enabled; low: power-down, GATE parked at VDD. A Schmitt input with a one-sided glitch filter |
-| IBIAS | bias input | 5 uA | the chip's reference current, drawn out of the pin by an NMOS mirror output; the pin path opens in power-down |
+| IBIAS | bias input | 5 uA; at most 1 pF on the pin | the chip's reference current, drawn out of the pin by an NMOS mirror output; the pin path opens in power-down. Capacitance on the pin delays the bias lines at wake and makes the gate undershoot its level on waking: with 1 pF, by 92.53 mV at worst (slow cpin=1p vg=1.2, row wake_ibias_cap_undershoot) |
 | VIN | analog input | 0.21 to 1.42 V | follower input: V(GATE) = V(VIN) + 0.985 V (nominal level shift, typ, gate 1.8 V) |
 | GATE | analog output | 1.2 to 2.4 V | drains of MP1 and MN1, to the pass gate |
 | FB | analog input | = GATE | MP2's source and well: tie it to GATE at the pass gate (Kelvin) |
@@ -58,8 +58,11 @@ The macro is specified over the conditions below; the gate load is the pass devi
 | supply VDD | 3.0 | 3.3 | 3.6 | V |
 | junction temperature | -40 | 27 | 125 | C |
 | bias current drawn at IBIAS |  | 5 |  | uA |
+| capacitance on IBIAS (the reference's line) |  | 0 | 1 (wake 0.7978 us at worst, slow_hot cpin=1p vg=1.2, row wake_ibias_cap) | pF |
 | gate level | 1.2 |  | 2.4 | V |
 | gate capacitance (pass device and pad) |  | 15.0 | 16.5 (largest measured 16.41, slow) | pF |
+
+The wake row holds with 1 pF on the IBIAS pin: row wake_ibias_cap runs the wake bench with 1 pF on the pin at the four corners and both gate levels (`signoff run signoff/pleat_drive.toml`), at most 0.7978 us (slow_hot cpin=1p vg=1.2) against 1.5 us. A larger capacitance is not characterised.
 
 Every characteristic is checked at the four corners below (specification, section 11).
 
@@ -72,7 +75,7 @@ Every characteristic is checked at the four corners below (specification, sectio
 
 ## 4 Electrical characteristics
 
-The table below lists every row of the specification, then the project's own rows, from the run `signoff run signoff/pleat_drive.toml`: all four corners, both gate levels where a row sets them, mismatch rows over 30 samples and the level-shift error over 50 samples at typ. Its benches simulate the whole macro extracted from its layout, the straps between its five cells included. The column 'kind' marks the specification's binding rows, its stretch and report rows, and the project's rows; the margin is the distance of the worst value from the limit. Per-corner and per-sample values are in `build/signoff/pleat_drive/spec/values.csv`.
+The table below lists every row of the specification, then the project's own rows, from the run `signoff run signoff/pleat_drive.toml`: all four corners, both gate levels where a row sets them, mismatch rows over 30 samples and the level-shift error over 50 samples at typ. Its benches simulate the whole macro extracted from its layout, the straps between its five cells included. The column 'kind' marks the specification's binding rows, its stretch and report rows, and the project's rows; the margin is the distance of the worst value from the limit. Every figure is taken with no capacitance on the IBIAS pin unless its row names one. Per-corner and per-sample values are in `build/signoff/pleat_drive/spec/values.csv`.
 
 | parameter (row) | limit | typ | worst (where) | margin | unit | kind |
 |---|---|---|---|---|---|---|
@@ -81,7 +84,7 @@ The table below lists every row of the specification, then the project's own row
 | Enable from power-down to within 20 mV of final, gate parked at the supply (`wake`) | <= 1.5 us | 0.4654 to 0.4667 | 0.6052 (slow_hot vg=2.4) | 0.8948 us (60 %) | us | specification |
 | Power-down current, bench bias current off, pass device excluded (`pd_current`) | <= 200 nA | - | 7.619 (fast) | 192.4 nA (96 %) | nA | specification |
 | Phase margin of the follower loop, gate at 1.2 V and at 2.4 V (`phase_margin`) | >= 45 deg | 67.44 to 72.05 | 62.91 (fast vg=1.2) | 17.91 deg (40 %) | deg | specification |
-| DC output resistance, larger of sourcing and sinking 200 uA (`rout`) | <= 100 Ohm | 3.997 to 4.012 | 61.66 (slow_hot vg=2.4) | 38.34 Ohm (38 %) | Ohm | specification |
+| DC output resistance, larger of sourcing and sinking 200 uA (`rout`) | <= 100 Ohm | 3.997 to 4.012 | 20.18 (fast vg=1.2) | 79.82 Ohm (80 %) | Ohm | specification |
 | Python model against the transistors: wake-up time error (`model_wake`) | <= 15 % | 0.5379 | 0.8405 (fast) | 14.16 % (94 %) | % | specification |
 | Gate noise 10 kHz to 10 MHz, .noise estimate (`noise`) | <= 300 uVrms | 239.7 | 239.7 (typ) | 60.32 uVrms (20 %) | uVrms | specification, stretch |
 | THD of a 1 Vpp, 10 kHz gate swing (`thd`) | <= -40 dB | -80.12 | -80.12 (typ) | 40.12 dB (100 %) | dB | specification, stretch |
@@ -106,7 +109,9 @@ The table below lists every row of the specification, then the project's own row
 | Start-up from the dead bias state under mismatch, each macro against its own level (F7) (`live_mismatch`) | >= 1 | 1 | 1 (typ vg=1.2 sample 1) | 0 (0 %) |  | project |
 | IBIAS missing (0 and 1 % of nominal), 1 pF on its pin: deepest GATE excursion below VDD after EN rises, and on power-up with EN tied high (1 and 10 us VDD ramps, from VDD 2 V) (F4, G1) (`no_bias`) | <= 100 mV | 14.02 | 20.03 (fast) | 79.97 mV (80 %) | mV | project |
 | EN-low glitches of 2, 5 and 20 ns while enabled: worst GATE excursion from its level (G3) (`en_glitch`) | <= 30 mV | 0.7639 to 0.8799 | 0.9894 (fast vg=2.4) | 29.01 mV (97 %) | mV | project |
-| 10 us EN ramp (undershoot on waking), EN at VDD - 0.6 V (GATE moved) and at VSS + 0.6 V (GATE below VDD): the worst (G2) (`en_ramp`) | <= 30 mV | 0.0004231 to 0.00043 | 0.005298 (fast vg=1.2) | 29.99 mV (100 %) | mV | project |
+| 10 us EN ramp (undershoot on waking), EN at VDD - 0.6 V (GATE moved) and at VSS + 0.6 V (GATE below VDD), no capacitance on IBIAS: the worst (G2) (`en_ramp`) | <= 30 mV | 0.0004231 to 0.00043 | 0.005298 (fast vg=1.2) | 29.99 mV (100 %) | mV | project |
+| Enable from power-down to within 20 mV of final, 1 pF on the IBIAS pin (`wake_ibias_cap`) | <= 1.5 us | 0.5995 to 0.5999 | 0.7978 (slow_hot cpin=1p vg=1.2) | 0.7022 us (47 %) | us | project |
+| Gate undershoot below its final level on waking, 1 pF on the IBIAS pin (no limit) (`wake_ibias_cap_undershoot`) | none | 0.0002148 to 0.0004167 | 92.53 (slow cpin=1p vg=1.2) | - | mV | project, stretch |
 
 The drawn core has rows of its own, from `signoff run signoff/fvf_core.toml` (fvf_core drawn and extracted, alone); its DRC is passed and its LVS passed.
 
@@ -138,7 +143,7 @@ Figure 5.1 shows the gate step 1.2 -> 2.4 -> 1.2 V through 1 kOhm with 2 ns inpu
 
 ![Figure 5.1: gate step, both edges, every corner](img/step.png)
 
-Figure 5.2 shows the wake from power-down with the gate parked at VDD, at gate levels 1.2 and 2.4 V and every corner (bench `wake`, macro A, `build/signoff/pleat_drive/spec/wake/CORNER_vg_VG/wake_wave.txt`). The wake to within 20 mV takes 0.6052 us at worst (slow_hot vg=2.4).
+Figure 5.2 shows the wake from power-down with the gate parked at VDD, at gate levels 1.2 and 2.4 V and every corner, with no capacitance on IBIAS (bench `wake`, macro A, `build/signoff/pleat_drive/spec/wake/CORNER_vg_VG/wake_wave.txt`). The wake to within 20 mV takes 0.6052 us at worst (slow_hot vg=2.4).
 
 ![Figure 5.2: wake from power-down](img/wake.png)
 
@@ -211,7 +216,7 @@ The published output resistance is 1/(gm3 gm2 ro2 gm4 ro4) (section II.A): the l
 | MN0 (bias_mirror) | VBN diode | 4u / 2u, 1 fingers | L = 2 um: the X sink's mirror matches over corners |
 | MP0 (bias_mirror) | IBIAS diode | 9.5u / 2u, 1 fingers | L = 2 um: VBP's unit for MPF and the X-sink threshold |
 
-The DC output resistance, the larger of sourcing and sinking 200 uA (row rout, bench `rout`), is 3.997 to 4.012 Ohm at typ and 61.66 Ohm at worst (slow_hot vg=2.4), against 100 Ohm.
+The DC output resistance, the larger of sourcing and sinking 200 uA (row rout, bench `rout`), is 3.997 to 4.012 Ohm at typ and 20.18 Ohm at worst (fast vg=1.2), against 100 Ohm.
 
 ### 6.5 The sink driver
 
