@@ -465,7 +465,7 @@ def write(main, core, blocks, port):
          "A Schmitt input with a one-sided glitch filter"],
         ["IBIAS", "bias input", "5 uA; at most 1 pF on the pin",
          "the chip's reference current, drawn out of the pin by an NMOS mirror output; the pin "
-         "path opens in power-down. Capacitance on the pin delays the bias lines at wake and "
+         "path opens in power-down. Capacitance on the pin lengthens the wake (section 3) and "
          "makes the gate undershoot its level on waking: with 1 pF, by "
          f"{number(dip_cap[0])} mV at worst ({dip_cap[1]}, row wake_ibias_cap_undershoot)"],
         ["VIN", "analog input", f"{1.2 - vshift:.2f} to {2.4 - vshift:.2f} V",

@@ -44,7 +44,7 @@ The macro's ports are those of the top netlist `netlist/pleat_drive.spice` (`.su
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | one rail; sg13_hv devices only |
 | EN | digital input | 0 or VDD | high: enabled; low: power-down, GATE parked at VDD. A Schmitt input with a one-sided glitch filter |
-| IBIAS | bias input | 5 uA; at most 1 pF on the pin | the chip's reference current, drawn out of the pin by an NMOS mirror output; the pin path opens in power-down. Capacitance on the pin delays the bias lines at wake and makes the gate undershoot its level on waking: with 1 pF, by 92.53 mV at worst (slow cpin=1p vg=1.2, row wake_ibias_cap_undershoot) |
+| IBIAS | bias input | 5 uA; at most 1 pF on the pin | the chip's reference current, drawn out of the pin by an NMOS mirror output; the pin path opens in power-down. Capacitance on the pin lengthens the wake (section 3) and makes the gate undershoot its level on waking: with 1 pF, by 92.53 mV at worst (slow cpin=1p vg=1.2, row wake_ibias_cap_undershoot) |
 | VIN | analog input | 0.21 to 1.42 V | follower input: V(GATE) = V(VIN) + 0.985 V (nominal level shift, typ, gate 1.8 V) |
 | GATE | analog output | 1.2 to 2.4 V | drains of MP1 and MN1, to the pass gate |
 | FB | analog input | = GATE | MP2's source and well: tie it to GATE at the pass gate (Kelvin) |
